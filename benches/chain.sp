@@ -1,0 +1,117 @@
+* chain: 16 held levels through follower, sampling switch, hold and second follower
+.include ../cells/redac_follower.spice
+.include ../cells/redac_sample.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param vdd=1.8
+.param low=0.2
+.param high={vdd - 0.3}
+.param pitch={(high - low)/15}
+.param edge=20n
+
+* SUPPLIES
+Vdda1 vdda1 0 {vdd}
+Vdda2 vdda2 0 {vdd}
+Vddas vddas 0 {vdd}
+
+* BIAS
+* bench stand-in for redac_bias: 1 uA sunk out of each ibias pin through a kit resistor
+Xrb1 ibias1 ib1 0 sky130_fd_pr__res_high_po w=1.41 l=43
+Ib1 ib1 0 1u
+Xrb2 ibias2 ib2 0 sky130_fd_pr__res_high_po w=1.41 l=43
+Ib2 ib2 0 1u
+
+* LEVELS
+* frame 0 settles the first level, frames 1 to 16 visit the 16 levels in bit-reversed order,
+* frames 17 and 18 take full-scale steps down and up for the settling figure
+Vlevel lev 0 pwl(
++ 0 {low}
++ {10u} {low} {10u + edge} {low}
++ {20u} {low} {20u + edge} {low + 8*pitch}
++ {30u} {low + 8*pitch} {30u + edge} {low + 4*pitch}
++ {40u} {low + 4*pitch} {40u + edge} {low + 12*pitch}
++ {50u} {low + 12*pitch} {50u + edge} {low + 2*pitch}
++ {60u} {low + 2*pitch} {60u + edge} {low + 10*pitch}
++ {70u} {low + 10*pitch} {70u + edge} {low + 6*pitch}
++ {80u} {low + 6*pitch} {80u + edge} {low + 14*pitch}
++ {90u} {low + 14*pitch} {90u + edge} {low + 1*pitch}
++ {100u} {low + 1*pitch} {100u + edge} {low + 9*pitch}
++ {110u} {low + 9*pitch} {110u + edge} {low + 5*pitch}
++ {120u} {low + 5*pitch} {120u + edge} {low + 13*pitch}
++ {130u} {low + 13*pitch} {130u + edge} {low + 3*pitch}
++ {140u} {low + 3*pitch} {140u + edge} {low + 11*pitch}
++ {150u} {low + 11*pitch} {150u + edge} {low + 7*pitch}
++ {160u} {low + 7*pitch} {160u + edge} {high}
++ {170u} {high} {170u + edge} {low}
++ {180u} {low} {180u + edge} {high})
+
+* RC NODE
+* 180 kohm and 5 pF, the source impedance of the DAC node
+Xrsrc lev node 0 sky130_fd_pr__res_high_po w=1.41 l=780
+Xcnode node 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* SAMPLING CONTROL
+* track from the start of period 13 to the falling clk_bit edge of period 15 (1.5625 us)
+Vsamp sctl 0 pulse(0 {vdd} 8.125u 1n 1n 1.5615u 10u)
+Xbuf sctl 0 0 vddas vddas samp sky130_fd_sc_hd__buf_2
+
+* CHAIN
+Xf1 vdda1 0 ibias1 node buf buf redac_follower
+Xs vddas 0 samp buf hold vout redac_sample
+Xf2 vdda2 0 ibias2 hold vout vout redac_follower
+* 50 x 50 MIM: the rated 5 pF load
+Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+.control
+set num_threads=1
+save v(node) v(buf) v(hold) v(vout) v(vddas) i(vdda1) i(vdda2)
+tran 10n 190u
+
+let lsb = mean(v(vddas))/1024
+let node_at = vector(16)
+let vout_at = vector(16)
+let settle_at = vector(16)
+let times = vector(16)
+foreach frame 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let k = $frame - 1
+  let opened = $frame*10u + 9.6875u
+  let held = $frame*10u + 18u
+  meas tran node_open find v(node) at=$&opened
+  meas tran hold_open find v(hold) at=$&opened
+  meas tran buf_open find v(buf) at=$&opened
+  meas tran vout_held find v(vout) at=$&held
+  let node_at[k] = node_open
+  let vout_at[k] = vout_held
+  let settle_at[k] = hold_open - buf_open
+  let times[k] = opened
+end
+
+let step_worst = 0
+foreach frame 17 18
+  let opened = $frame*10u + 9.6875u
+  meas tran hold_step find v(hold) at=$&opened
+  meas tran buf_step find v(buf) at=$&opened
+  let step_error = abs(hold_step - buf_step)/lsb
+  if step_error > step_worst
+    let step_worst = step_error
+  end
+end
+
+meas tran supply_first avg i(vdda1) from=150u to=160u
+meas tran supply_second avg i(vdda2) from=150u to=160u
+let first_ua = abs(supply_first)*1e6
+let second_ua = abs(supply_second)*1e6
+echo "settle_step_lsb = $&step_worst"
+echo "supply_first_ua = $&first_ua"
+echo "supply_second_ua = $&second_ua"
+
+set run = $curplot
+setplot new
+let t = {$run}.times
+let node = {$run}.node_at
+let vout = {$run}.vout_at
+let settle = {$run}.settle_at
+settype time t
+setscale t
+wrdata chain.txt node vout settle
+.endc
+.end

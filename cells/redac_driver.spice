@@ -1,0 +1,34 @@
+* Three-state driver of the RC network with the T_del pull-low before release
+
+.subckt redac_driver VDDA VSS bit rel out
+
+* RELEASE ONE-SHOT
+* T_del is an RC of the same res_high_po and MIM as the network, so T_del/RC holds over corners;
+* 50 kohm with 0.4 pF gives about 18 ns, against 3 ns for the resistor's distributed settling
+Xrelb rel VSS VSS VDDA VDDA relb sky130_fd_sc_hd__inv_1
+XRd relb tdel VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XCd tdel VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Xreld tdel VSS VSS VDDA VDDA reld sky130_fd_sc_hd__inv_1
+
+* GATE DRIVE
+* one inverting mux per gate, so both edges of bit take the same path depth
+Xmuxp bit VSS rel VSS VSS VDDA VDDA pgi sky130_fd_sc_hd__mux2i_1
+Xmuxn bit reld rel VSS VSS VDDA VDDA ngi sky130_fd_sc_hd__mux2i_1
+Xbufp pgi VSS VSS VDDA VDDA pg sky130_fd_sc_hd__buf_4
+Xbufn ngi VSS VSS VDDA VDDA ng sky130_fd_sc_hd__buf_2
+* wire estimate: gate routes
+Cwire_pg pg VSS 5f
+Cwire_ng ng VSS 5f
+
+* OUTPUT STAGE
+* stacks of two: the off stack leaks under 0.1 nA into the held node at ff 85 C
+* hvt PMOS 2 x 48 um: 160 ohm at tt, within about 60 ohm of the NMOS at every corner
+XP1 VDDA pg p1 VDDA sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XP2 p1 pg out VDDA sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* NMOS 2 x 10 um: 150 ohm at tt, nearly flat over corners
+XN1 out ng n1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XN2 n1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* wire estimate: output to the resistor head
+Cwire_out out VSS 10f
+
+.ends redac_driver

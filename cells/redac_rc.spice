@@ -1,0 +1,30 @@
+* RC network: res_high_po in eight segments and the fixed MIM
+
+.subckt redac_rc drive node VSS
+
+* RESISTOR
+* eight 96.5 um segments at w = 1.41 um: 180 kohm at tt 27 C, and eight pieces so the
+* distributed poly capacitance to substrate is simulated; 1.41 um keeps the CD spread near 1%
+XR1 drive n1 VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
+XR2 n1 n2 VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
+XR3 n2 n3 VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
+XR4 n3 n4 VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
+XR5 n4 n5 VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
+XR6 n5 n6 VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
+XR7 n6 n7 VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
+XR8 n7 node VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
+
+* FIXED CAPACITOR
+* 40.5 um square, 3.34 pF: the node's fixed part stays under 3.6 pF with the parasitics below
+XC1 node VSS sky130_fd_pr__cap_mim_m3_1 w=40.5 l=40.5
+
+* WIRING
+* wire estimate: node route to the bank, followers, sink and comparator
+Cwire_node node VSS 40f
+* wire estimate: resistor jumpers between segments
+Cwire_n1 n1 VSS 2f
+Cwire_n3 n3 VSS 2f
+Cwire_n5 n5 VSS 2f
+Cwire_n7 n7 VSS 2f
+
+.ends redac_rc

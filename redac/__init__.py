@@ -1,0 +1,1 @@
+"""Measurement, search and model code of the granite-relax relaxation DAC."""

@@ -1,0 +1,187 @@
+"""Function bench: trim search on the analog blocks, then the whole circuit with its logic at the chosen trim."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, frames, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TRIM_BITS = 12
+SEARCH_CODES = (511, 512, 513)
+CHAIN_CODES = (128, 229, 330, 431, 532, 633, 734, 835)
+SOURCE_OHMS = 1000
+STEP = "5n"
+
+
+def hierarchy(*names):
+    """The levels above the leaves, without their .include lines, so the leaves come from the given netlist."""
+    text = "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
+    return re.sub(r"(?im)^\.include.*$", "", text)
+
+
+def digital(name, node, source, supply="VDDA", cell="sky130_fd_sc_hd__buf_2"):
+    """A bench signal: the source, its impedance and a kit buffer on the given supply."""
+    return [f"V{name} {name}_src 0 {source}", f"R{name} {name}_src {name}_in {SOURCE_OHMS}",
+            f"X{name} {name}_in 0 0 {supply} {supply} {node} {cell}"]
+
+
+def analog_deck(codes, trim, vdd):
+    """Conversions of the given codes on every analog block, controls from bench sources through kit cells."""
+    bit, rel, samp = frames.levels(codes)
+    lines = [f'.include "{KIT_CELLS}"', hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}"]
+    lines += digital("bit", "bit", frames.pwl(bit, vdd))
+    lines += digital("rel", "rel", frames.pwl(rel, vdd))
+    lines += digital("samp", "samp", frames.pwl(samp, vdd))
+    lines += digital("sink", "sink_en", "0", cell="sky130_fd_sc_hd__buf_1")
+    lines += digital("pwr", "comp_pwr", "0", cell="sky130_fd_sc_hd__buf_1")
+    for k in range(TRIM_BITS):
+        lines += digital(f"t{k}", f"t{k}", f"{vdd if trim >> k & 1 else 0}", cell="sky130_fd_sc_hd__buf_1")
+    lines.append("Xanalog VDDA 0 bit rel samp sink_en comp_pwr " + " ".join(f"t{k}" for k in range(TRIM_BITS))
+                 + " comp_q node hold vout redac_analog")
+    lines.append("* rated output load")
+    lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
+    for frame, code in enumerate(codes):
+        lines.append(f".meas tran node{frame} find v(node) at={frames.sample_time(frame):.6e}")
+    lines.append(f".tran 10n {len(codes) * frames.frame_length():.6e} 0 {STEP}")
+    lines.append(".control\nset num_threads=1\nrun\n.endc")
+    return "\n".join(lines)
+
+
+def second_difference(trim, vdd, simulate):
+    """V(511) - 2 V(512) + V(513) on the node, in volts, at one trim code."""
+    found = simulate(analog_deck(SEARCH_CODES, trim, vdd), f"search_{trim:04d}",
+                     [f"node{frame}" for frame in range(len(SEARCH_CODES))])
+    levels = [found[f"node{frame}"] for frame in range(len(SEARCH_CODES))]
+    return fit.second_difference(*levels), levels
+
+
+def search(measure, bits=TRIM_BITS):
+    """Successive approximation from the largest bank bit: keep a bit when the second difference is negative.
+
+    measure(trim) gives the second difference. A negative one means the mid-code step is too large, that is
+    the capacitance is too small, so the bit stays on."""
+    trim, history = 0, []
+    for bit in reversed(range(bits)):
+        trial = trim | 1 << bit
+        value = measure(trial)
+        history.append((trial, value))
+        if value < 0:
+            trim = trial
+    return trim, history
+
+
+def top_deck(trim, vdd, codes):
+    """The whole circuit with its logic (d_cosim view): reset, trim_load of the chosen trim, then the codes."""
+    period, frame = frames.PERIOD, frames.frame_length()
+    start = 2 * frame
+    end = start + (len(codes) + 2) * frame
+    lines = [f'.include "{KIT_CELLS}"', hierarchy("redac_core", "redac_top"),
+             f'.include "{ROOT}/cells/redac_logic_cosim.spice"'.replace("$ROOT", str(ROOT)),
+             f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}"]
+    lines += digital("clk", "clk_bit", f"pulse(0 {vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
+                     supply="VDDD")
+    lines += digital("cal", "clk_cal", "0", supply="VDDD")
+    lines += digital("rst", "rst_n", frames.pwl([(3 * period, 1)], vdd), supply="VDDD")
+    lines += digital("start", "cal_start", "0", supply="VDDD")
+    lines += digital("load", "trim_load", frames.pwl([(5 * period, 1), (7 * period, 0)], vdd), supply="VDDD")
+    for k in range(TRIM_BITS):
+        lines += digital(f"trim{k}", f"trim_in{k}", f"{vdd if trim >> k & 1 else 0}", supply="VDDD",
+                         cell="sky130_fd_sc_hd__buf_1")
+    schedule = [(0, codes[0])] + [(start + index * frame + frame / 2, code) for index, code in enumerate(codes)]
+    for k in range(frames.BITS):
+        steps = [(time, code >> k & 1) for time, code in schedule]
+        lines += digital(f"code{k}", f"code{k}", frames.pwl(steps, vdd), supply="VDDD", cell="sky130_fd_sc_hd__buf_1")
+    ports = (["VDDA", "VDDD", "0", "clk_bit", "clk_cal", "rst_n"] + [f"code{k}" for k in range(10)]
+             + ["cal_start", "trim_load"] + [f"trim_in{k}" for k in range(12)] + ["cal_busy", "cal_done", "cal_fail"]
+             + [f"trim_out{k}" for k in range(12)] + ["valid", "vout"])
+    lines.append("Xtop " + " ".join(ports) + " redac_top")
+    lines.append("* rated output load")
+    lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
+    lines.append(f".tran 10n {end:.6e} 0 {STEP}")
+    wanted = "v(valid) v(vout) v(xtop.bit) " + " ".join(f"v(trim_out{k})" for k in range(12))
+    lines.append(f".control\nset num_threads=1\nsave {wanted}\nrun\nwrdata top.txt {wanted}\n.endc")
+    return "\n".join(lines)
+
+
+def read_frames(table, vdd, period=frames.PERIOD):
+    """(code, trim, held vout) for each valid pulse: the code is decoded from the driver's bit stream."""
+    time = np.asarray(table[0])
+    valid, vout, bit = (np.asarray(column) for column in table[1:4])
+    trims = np.asarray(table[4:])
+    high = valid > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    if len(rises) == 0:
+        raise ngspice.SimulationError("valid never pulsed")
+    found = []
+    for index in rises:
+        rise = time[index]
+        begin = rise - frames.PERIODS * period
+        read = rise + 12.5 * period
+        if begin < 0 or read > time[-1]:
+            continue
+        code = sum(int(np.interp(begin + (frames.CLEAR + k + 0.5) * period, time, bit) > vdd / 2) << k
+                   for k in range(frames.BITS))
+        trim = sum(int(np.interp(begin + 8 * period, time, row) > vdd / 2) << k for k, row in enumerate(trims))
+        found.append((code, trim, float(np.interp(read, time, vout))))
+    return found
+
+
+def figures(held, trim, vdd):
+    """midcode_step_lsb, error_lsb and trim_change_lsb from the held levels at the chosen trim."""
+    after = [(code, level) for code, used, level in held if used == trim]
+    levels = {}
+    for code, level in after:
+        levels.setdefault(code, []).append(level)
+    missing = [code for code in (511, 512, *CHAIN_CODES) if code not in levels]
+    if missing:
+        raise ngspice.SimulationError(f"no held level for codes {missing} at trim {trim}")
+    codes = np.array(CHAIN_CODES, float)
+    held_levels = np.array([levels[code][-1] for code in CHAIN_CODES])
+    error = fit.endpoint_error(codes, held_levels)
+    lsb = (held_levels[-1] - held_levels[0]) / (codes[-1] - codes[0])
+    if lsb <= 0:
+        raise ngspice.SimulationError("the held levels fall with the code")
+    result = {
+        "midcode_step_lsb": (levels[512][-1] - levels[511][-1]) / lsb,
+        "error_lsb": fit.worst(error / lsb),
+        "gain_error_pct": 100 * abs(lsb * 1024 / vdd - 1),
+    }
+    if len(levels[511]) > 1:
+        result["trim_change_lsb"] = abs(levels[511][0] - levels[511][-1]) / lsb
+    return result
+
+
+def main():
+    header, netlist, folder = ngspice.signoff_files()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    def simulate(body, name, wanted):
+        return ngspice.values(ngspice.run(body, folder, name, header, netlist), wanted)
+
+    trim, history = search(lambda code: second_difference(code, vdd, simulate)[0])
+    for trial, value in history:
+        print(f"search trim {trial:4d}: second difference {value * 1e3:+.4f} mV")
+    print(f"trim_code = {trim}")
+
+    codes = (511, 511, 512) + CHAIN_CODES
+    log = ngspice.run(top_deck(trim, vdd, codes), folder, "top", header, netlist)
+    del log
+    table = ngspice.read_table(Path(folder) / "top.txt", 15)
+    held = read_frames(table, vdd)
+    for code, used, level in held:
+        print(f"held code {code:4d} trim {used:4d}: {level:.6f} V")
+    for name, value in figures(held, trim, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

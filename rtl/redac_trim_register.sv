@@ -1,0 +1,36 @@
+// Trim register that changes the bank only at the end of a code-0 frame.
+module redac_trim_register (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        trim_load,
+    input  logic [11:0] trim_in,
+    input  logic        cal_busy,
+    input  logic        frame_start,
+    input  logic        frame_zero,
+    output logic [11:0] trim_out,
+    output logic        zero_request
+);
+
+    logic [11:0] staged;
+    logic        pending;
+    logic        capture;
+    logic        apply;
+
+    // A load during a calibration is dropped.
+    assign capture = trim_load && !cal_busy;
+    assign apply = frame_start && frame_zero && pending;
+    assign zero_request = capture || (pending && !apply);
+
+    always_ff @(posedge clk)
+        if (capture) staged <= trim_in;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            trim_out <= 12'd0;
+            pending  <= 1'b0;
+        end else begin
+            if (apply) trim_out <= staged;
+            pending <= zero_request;
+        end
+
+endmodule
