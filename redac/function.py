@@ -15,7 +15,22 @@ TRIM_BITS = 12
 SEARCH_CODES = (511, 512, 513)
 CHAIN_CODES = (128, 229, 330, 431, 532, 633, 734, 835)
 SOURCE_OHMS = 1000
-STEP = "5n"
+STEP = "10n"
+
+
+def kit_cells(netlist, names=("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")):
+    """The kit cells that the bench adds, less those that the signoff netlist already defines."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
+    library = Path(KIT_CELLS).read_text()
+    found = []
+    for name in names:
+        if name in defined:
+            continue
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", library)
+        if not match:
+            raise ngspice.SimulationError(f"{KIT_CELLS} has no cell {name}")
+        found.append(match[0])
+    return "\n".join(found)
 
 
 def hierarchy(*names):
@@ -30,10 +45,10 @@ def digital(name, node, source, supply="VDDA", cell="sky130_fd_sc_hd__buf_2"):
             f"X{name} {name}_in 0 0 {supply} {supply} {node} {cell}"]
 
 
-def analog_deck(codes, trim, vdd):
+def analog_deck(codes, trim, vdd, kit=""):
     """Conversions of the given codes on every analog block, controls from bench sources through kit cells."""
     bit, rel, samp = frames.levels(codes)
-    lines = [f'.include "{KIT_CELLS}"', hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}"]
+    lines = [kit, hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}"]
     lines += digital("bit", "bit", frames.pwl(bit, vdd))
     lines += digital("rel", "rel", frames.pwl(rel, vdd))
     lines += digital("samp", "samp", frames.pwl(samp, vdd))
@@ -52,9 +67,9 @@ def analog_deck(codes, trim, vdd):
     return "\n".join(lines)
 
 
-def second_difference(trim, vdd, simulate):
+def second_difference(trim, vdd, simulate, kit=""):
     """V(511) - 2 V(512) + V(513) on the node, in volts, at one trim code."""
-    found = simulate(analog_deck(SEARCH_CODES, trim, vdd), f"search_{trim:04d}",
+    found = simulate(analog_deck(SEARCH_CODES, trim, vdd, kit), f"search_{trim:04d}",
                      [f"node{frame}" for frame in range(len(SEARCH_CODES))])
     levels = [found[f"node{frame}"] for frame in range(len(SEARCH_CODES))]
     return fit.second_difference(*levels), levels
@@ -75,13 +90,21 @@ def search(measure, bits=TRIM_BITS):
     return trim, history
 
 
-def top_deck(trim, vdd, codes):
+def cosim_logic():
+    """The logic's d_cosim view, pointed at the Icarus build of the RTL."""
+    build = ROOT / "build/logic/redac_logic.vvp"
+    if not build.is_file():
+        raise ngspice.SimulationError(f"{build} is missing: run make logic-vvp first")
+    return (ROOT / "cells/redac_logic_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+
+
+def top_deck(trim, vdd, codes, kit=""):
     """The whole circuit with its logic (d_cosim view): reset, trim_load of the chosen trim, then the codes."""
     period, frame = frames.PERIOD, frames.frame_length()
-    start = 2 * frame
-    end = start + (len(codes) + 2) * frame
-    lines = [f'.include "{KIT_CELLS}"', hierarchy("redac_core", "redac_top"),
-             f'.include "{ROOT}/cells/redac_logic_cosim.spice"'.replace("$ROOT", str(ROOT)),
+    start = frame
+    end = (len(codes) + 4.5) * frame
+    lines = [kit, hierarchy("redac_core", "redac_top"),
+             cosim_logic(),
              f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}"]
     lines += digital("clk", "clk_bit", f"pulse(0 {vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
                      supply="VDDD")
@@ -168,7 +191,7 @@ def main():
         print(f"search trim {trial:4d}: second difference {value * 1e3:+.4f} mV")
     print(f"trim_code = {trim}")
 
-    codes = (511, 511, 512) + CHAIN_CODES
+    codes = (511, 512) + CHAIN_CODES
     log = ngspice.run(top_deck(trim, vdd, codes), folder, "top", header, netlist)
     del log
     table = ngspice.read_table(Path(folder) / "top.txt", 15)

@@ -227,8 +227,9 @@ module redac_logic_tb;
                 check(samp === 1'b0, {where, ": samp after the falling edge"});
             end
 
+            // The samp check of a user frame's period 15 has already passed the falling edge.
             if (action != NONE && p == action_period) begin
-                @(negedge clk_bit);
+                if (!(p == 15 && kind == USER)) @(negedge clk_bit);
                 apply(action, action_value);
             end
         end
@@ -291,6 +292,47 @@ module redac_logic_tb;
         frame(USER, user_code, 1'b1);
     endtask
 
+    // Stops clk_cal at level during the first discharge of a step and checks the abort.
+    task automatic clock_stop(input string name, input logic level);
+        case_name = name;
+        comparator.mode = NORMAL;
+        comparator.trips = '{3000, 3000, 3000, 3000};
+        comparator.index = 0;
+        discharges = 0;
+        fork
+            begin
+                @(posedge sink_en);
+                repeat (500) @(posedge clk_cal);
+                if (!level) @(negedge clk_cal);
+                cal_clock_on = 1'b0;
+            end
+        join_none
+        frame_with(USER, 600, 1'b1, START_CAL, 4, 0);
+        frame(ZERO, 0, 1'b1);
+        check_frame(CAL, 511, 1'b0, NONE, 0, 0, 1'b1);
+        check(sink_en === 1'b0 && comp_pwr === 1'b0, "sink_en or comp_pwr left high after the abort");
+        check(clk_cal === level, "clk_cal was not stopped at the intended level");
+        check(dut.cal_counter.sink_on === 1'b0 && dut.cal_counter.length === 12'd0,
+              "the clk_cal domain was not reset by the abort");
+
+        // The enables must also be gated in the clk_bit domain, in case the clk_cal domain is left on.
+        check(dut.cal_control.power === 1'b0, "comp_pwr request left high after the abort");
+        force dut.cal_counter.sink_on = 1'b1;
+        force dut.cal_control.power = 1'b1;
+        #1 check(sink_en === 1'b0 && comp_pwr === 1'b0, "sink_en or comp_pwr not gated by cal_busy");
+        release dut.cal_counter.sink_on;
+        release dut.cal_control.power;
+
+        // A released variable keeps its forced value until its next assignment, and both are low here.
+        dut.cal_counter.sink_on = 1'b0;
+        dut.cal_control.power = 1'b0;
+        frame(USER, 600, 1'b0);
+        check(cal_fail && !cal_done && !cal_busy, "flags after the abort");
+        check(trim_out === 12'hA5C, "trim_out moved after the abort");
+        check(sink_en === 1'b0 && comp_pwr === 1'b0, "sink_en or comp_pwr high after the abort");
+        frame(USER, 600, 1'b1);
+    endtask
+
     // CASES
     initial begin
         // RESET WITH CLOCKS STOPPED AND RUNNING
@@ -337,6 +379,19 @@ module redac_logic_tb;
         frame(USER, 600, 1'b1);
         check(trim_changes == 1, $sformatf("%0d trim changes", trim_changes));
 
+        // A load on the last period still gets its own code-0 frame, and a second load during that frame wins.
+        case_name = "trim load at the frame edge";
+        frame_with(USER, 600, 1'b1, LOAD_TRIM, 15, 12'h3F0);
+        frame_with(ZERO, 0, 1'b1, LOAD_TRIM, 8, 12'h0C3);
+        frame(USER, 600, 1'b0);
+        check(trim_out === 12'h0C3, "trim_out did not take the later load");
+        frame_with(USER, 600, 1'b1, LOAD_TRIM, 5, 12'hA5C);
+        frame(ZERO, 0, 1'b1);
+        frame(USER, 600, 1'b0);
+        check(trim_out === 12'hA5C, "trim_out did not take the loaded code");
+        frame(USER, 600, 1'b1);
+        check(trim_changes == 3, $sformatf("%0d trim changes", trim_changes));
+
         // CALIBRATION STEPS
         calibration("calibration step", NORMAL, 300, 310, 312, 330, 600);
         calibration("capped discharges", NORMAL, 5000, 2000, 2000, 100, 600);
@@ -365,28 +420,11 @@ module redac_logic_tb;
         check(dut.q == 14'sd20, $sformatf("q = %0d, not 20", dut.q));
 
         // CLK_CAL STOPPED MID-DISCHARGE
-        case_name = "clk_cal stopped";
-        comparator.mode = NORMAL;
-        comparator.trips = '{3000, 3000, 3000, 3000};
-        comparator.index = 0;
-        discharges = 0;
-        fork
-            begin
-                @(posedge sink_en);
-                repeat (500) @(posedge clk_cal);
-                cal_clock_on = 1'b0;
-            end
-        join_none
-        frame_with(USER, 600, 1'b1, START_CAL, 4, 0);
-        frame(ZERO, 0, 1'b1);
-        check_frame(CAL, 511, 1'b0, NONE, 0, 0, 1'b1);
-        check(sink_en === 1'b0 && comp_pwr === 1'b0, "sink_en or comp_pwr left high after the abort");
-        check(clk_cal === 1'b1, "clk_cal was not stopped high");
-        frame(USER, 600, 1'b0);
-        check(cal_fail && !cal_done && !cal_busy, "flags after the abort");
-        check(trim_out === 12'hA5C, "trim_out moved after the abort");
-        check(sink_en === 1'b0 && comp_pwr === 1'b0, "sink_en or comp_pwr high after the abort");
-        frame(USER, 600, 1'b1);
+        // The gate latch is closed with clk_cal stopped high and open with it stopped low.
+        clock_stop("clk_cal stopped high", 1'b1);
+        cal_clock_on = 1'b1;
+        calibration("step after a high stop", NORMAL, 400, 390, 395, 420, 600);
+        clock_stop("clk_cal stopped low", 1'b0);
 
         // A later step works once clk_cal runs again.
         cal_clock_on = 1'b1;
@@ -416,7 +454,7 @@ module redac_logic_tb;
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
-        if (failures != 0 || unknown_outputs != 0) $stop(0);
+        if (failures != 0 || unknown_outputs != 0) $fatal(1, "logic bench failed");
         $finish(0);
     end
 
@@ -426,7 +464,7 @@ module redac_logic_tb;
         check(1'b0, "bench timed out");
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
-        $stop(0);
+        $fatal(1, "logic bench timed out");
     end
 
 endmodule

@@ -1,0 +1,23 @@
+# granite-relax build, main job and tests
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+include mk/logic.mk
+
+.PHONY: all sim test pytest
+
+all: logic-vvp
+
+# Whole circuit at the typical corner: trim search, then codes converted with the logic running
+sim: all
+	$(SIGNOFF) sim signoff/redac.toml function --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: all pytest
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
