@@ -1,24 +1,25 @@
-* chain: 16 held levels through follower, sampling switch, hold and second follower
+Output chain: 16 held levels through the first follower, sampling switch, hold capacitor and second follower
 .include ../cells/redac_follower.spice
 .include ../cells/redac_sample.spice
+.include ../cells/redac_bias.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 .param low=0.2
 .param high={vdd - 0.3}
 .param pitch={(high - low)/15}
 .param edge=20n
+.csparam supply_v={vdd}
 
 * SUPPLIES
+* separate sources only so that each follower's current can be read
 Vdda1 vdda1 0 {vdd}
 Vdda2 vdda2 0 {vdd}
 Vddas vddas 0 {vdd}
+Vddab vddab 0 {vdd}
 
 * BIAS
-* bench stand-in for redac_bias: 1 uA sunk out of each ibias pin through a kit resistor
-Xrb1 ibias1 ib1 0 sky130_fd_pr__res_high_po w=1.41 l=43
-Ib1 ib1 0 1u
-Xrb2 ibias2 ib2 0 sky130_fd_pr__res_high_po w=1.41 l=43
-Ib2 ib2 0 1u
+* ib_sink feeds the calibration sink in the chip; here it sinks from the supply
+Xbias vddab 0 ibias1 ibias2 vddab redac_bias
 
 * LEVELS
 * frame 0 settles the first level, frames 1 to 16 visit the 16 levels in bit-reversed order,
@@ -50,7 +51,7 @@ Xrsrc lev node 0 sky130_fd_pr__res_high_po w=1.41 l=780
 Xcnode node 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * SAMPLING CONTROL
-* track from the start of period 13 to the falling clk_bit edge of period 15 (1.5625 us)
+* tracks from the start of period 13 to the falling clk_bit edge in period 15
 Vsamp sctl 0 pulse(0 {vdd} 8.125u 1n 1n 1.5615u 10u)
 Xbuf sctl 0 0 vddas vddas samp sky130_fd_sc_hd__buf_2
 
@@ -63,10 +64,14 @@ Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .control
 set num_threads=1
-save v(node) v(buf) v(hold) v(vout) v(vddas) i(vdda1) i(vdda2)
+save v(node) v(buf) v(hold) v(vout) i(vdda1) i(vdda2)
 tran 10n 190u
 
-let lsb = mean(v(vddas))/1024
+* A failed measure keeps its last value, so each one is preset to a value no run can give
+* and the table is written only when every measure has replaced it.
+let missing = 1e6
+let failures = 0
+let lsb = supply_v/1024
 let node_at = vector(16)
 let vout_at = vector(16)
 let settle_at = vector(16)
@@ -75,43 +80,67 @@ foreach frame 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let k = $frame - 1
   let opened = $frame*10u + 9.6875u
   let held = $frame*10u + 18u
+  let node_open = missing
+  let hold_open = missing
+  let buf_open = missing
+  let vout_held = missing
   meas tran node_open find v(node) at=$&opened
   meas tran hold_open find v(hold) at=$&opened
   meas tran buf_open find v(buf) at=$&opened
   meas tran vout_held find v(vout) at=$&held
+  if node_open = missing | hold_open = missing | buf_open = missing | vout_held = missing
+    let failures = failures + 1
+  end
   let node_at[k] = node_open
   let vout_at[k] = vout_held
   let settle_at[k] = hold_open - buf_open
   let times[k] = opened
 end
 
+* SETTLING
+* the hold capacitor against the first follower when the switch opens after a full-scale step
 let step_worst = 0
 foreach frame 17 18
   let opened = $frame*10u + 9.6875u
+  let hold_step = missing
+  let buf_step = missing
   meas tran hold_step find v(hold) at=$&opened
   meas tran buf_step find v(buf) at=$&opened
+  if hold_step = missing | buf_step = missing
+    let failures = failures + 1
+  end
   let step_error = abs(hold_step - buf_step)/lsb
   if step_error > step_worst
     let step_worst = step_error
   end
 end
 
+* SUPPLY CURRENT
+let supply_first = missing
+let supply_second = missing
 meas tran supply_first avg i(vdda1) from=150u to=160u
 meas tran supply_second avg i(vdda2) from=150u to=160u
+if supply_first = missing | supply_second = missing
+  let failures = failures + 1
+end
 let first_ua = abs(supply_first)*1e6
 let second_ua = abs(supply_second)*1e6
-echo "settle_step_lsb = $&step_worst"
-echo "supply_first_ua = $&first_ua"
-echo "supply_second_ua = $&second_ua"
 
-set run = $curplot
-setplot new
-let t = {$run}.times
-let node = {$run}.node_at
-let vout = {$run}.vout_at
-let settle = {$run}.settle_at
-settype time t
-setscale t
-wrdata chain.txt node vout settle
+if failures = 0
+  echo "settle_step_lsb = $&step_worst"
+  echo "supply_first_ua = $&first_ua"
+  echo "supply_second_ua = $&second_ua"
+  set run = $curplot
+  setplot new
+  let t = {$run}.times
+  let node = {$run}.node_at
+  let vout = {$run}.vout_at
+  let settle = {$run}.settle_at
+  settype time t
+  setscale t
+  wrdata chain.txt node vout settle
+else
+  echo "chain: $&failures measures failed, no table written"
+end
 .endc
 .end

@@ -27,7 +27,8 @@ logic-lint:
 logic-test: $(LOGIC_BENCH) $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -o $(LOGIC_BUILD)/tb.vvp $(LOGIC_BENCH) $(LOGIC_RTL)
-	vvp -n $(LOGIC_BUILD)/tb.vvp | tee $(LOGIC_BUILD)/tb.log
+	vvp -n $(LOGIC_BUILD)/tb.vvp > $(LOGIC_BUILD)/tb.log || { cat $(LOGIC_BUILD)/tb.log; exit 1; }
+	cat $(LOGIC_BUILD)/tb.log
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/tb.log
 	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/tb.log
 

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed. Each row gives the failing case, its severity (A blocks a row, B degrades margin, C minor), the fix, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Complementary pair hand-over inside the chain's range gives offset steps and unbootstrapped node capacitance
+     - A
+     - Native NMOS pair alone covers 0.2 V to VDD - 0.3 V
+     - chain bench at every corner and over 10 mismatch samples (not yet run at every corner)
+   * - R2
+     - Discharges far from the target outlast the timeout; the count overflows 12 bits
+     - A
+     - Each discharge capped at 4095 counts, 14-bit signed sum
+     - logic bench case with capped discharges; the model's search is not built yet
+   * - R3
+     - Sampling switch dead band at ss_cold and leakage at ff_hot
+     - A
+     - lvt T-switch with half-size dummies, middle node driven from vout in hold
+     - droop bench (not written yet)
+   * - R4
+     - The model's INL must include the output chain
+     - A
+     - Budget re-split, chain transfer applied in the model
+     - model_inl (model not built yet)
+   * - R5
+     - Driver leakage into the held node
+     - B
+     - Ron under 2 kohm with an hvt stacked off path (37 pA at ff and 85 C)
+     - function_corners at ff_hot (not yet run)
+   * - R6
+     - Trim range misses the poly-width shift
+     - A
+     - Resistor 1.41 um wide, bank 3.6 to 7.1 pF at radix 1.9
+     - function bench at the crossings (not yet run)
+   * - R7
+     - A stuck comparator or stopped clk_cal passes unflagged
+     - B
+     - cal_fail on all counts under 16 or all capped, 1024-period watchdog
+     - logic bench cases stuck high, stuck low and clk_cal stopped
+   * - R8
+     - Trim switching during the clear leaves bottom plates negative
+     - B
+     - Trim changes after a code-0 frame, at the next period 0
+     - logic bench trim-load case; function bench trim_change_lsb
+   * - R9
+     - Split rails open the sampling switch
+     - B
+     - Every gate that drives an analog node runs from VDDA
+     - droop run with VDDD 50 mV low (not yet run)
+   * - R10
+     - A full transistor search does not fit in CI
+     - A
+     - Search on the analog blocks with the analog second difference, logic run once at the chosen code
+     - function bench run time (about 4.6 min search and 4.5 min whole circuit at tt)
+   * - R11
+     - Model RC must be within 355 ppm
+     - A
+     - Model fits RC and bank weights on the function bench's netlist
+     - model_agreement (model not built yet)
+   * - R12
+     - First follower settling and phase margin
+     - B
+     - 5 uA first follower, 1.8 us tracking window
+     - stability bench; whole-circuit run shows slow settling, still open
+   * - R13
+     - Comparator noise against the calibration signal
+     - B
+     - First stage loaded to about 100 fF
+     - .noise of comparator and sink for the model (not built yet)
+   * - Case 1
+     - A short T_del leaves the resistor's distributed charge as a single-bit error that the model cannot see
+     - B
+     - T_del from an RC one-shot, 17.8 ns at tt and 22.2 ns at ss_cold, above the 14 ns that the resistor's settling needs
+     - driver block run at each corner; per-bit weights in the model not built yet
+   * - Case 2
+     - Model rows at 1.62 V would use a chain transfer taken at the corner's own supply
+     - A
+     - The model must take the chain transfer at 1.62 V at each corner
+     - model not built yet (pending)
+   * - Case 3
+     - clk_cal stopping mid-discharge leaves the sink on
+     - B
+     - Sink and comparator enables gated by the clk_bit-domain calibration state, abort resets the clk_cal domain
+     - logic bench case clk_cal stopped
+   * - Case 4
+     - trim_load during conversion either never applies or sends vout to 0 V
+     - B
+     - The IP inserts the code-0 frame, keeps the switch open and suppresses valid for it
+     - logic bench trim-load case
