@@ -64,7 +64,6 @@ let first_gain = abs(v(xsmall.first) / v(smallpin))
 print first_gain
 set gain_value = "$&first_gain"
 noise v(xsmall.first) vsmall dec 20 1k 1g
-setplot noise2
 let noise_uv = sqrt(onoise_total) / $gain_value * 1e6
 print noise_uv
 
