@@ -78,34 +78,37 @@ let settle_at = vector(16)
 let times = vector(16)
 foreach frame 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let k = $frame - 1
+  let settled = $frame*10u + 8.1u
   let opened = $frame*10u + 9.6875u
   let held = $frame*10u + 18u
   let node_open = missing
   let hold_open = missing
-  let buf_open = missing
+  let buf_settled = missing
   let vout_held = missing
   meas tran node_open find v(node) at=$&opened
   meas tran hold_open find v(hold) at=$&opened
-  meas tran buf_open find v(buf) at=$&opened
+  meas tran buf_settled find v(buf) at=$&settled
   meas tran vout_held find v(vout) at=$&held
-  if node_open = missing | hold_open = missing | buf_open = missing | vout_held = missing
+  if node_open = missing | hold_open = missing | buf_settled = missing | vout_held = missing
     let failures = failures + 1
   end
   let node_at[k] = node_open
   let vout_at[k] = vout_held
-  let settle_at[k] = hold_open - buf_open
+  let settle_at[k] = hold_open - buf_settled
   let times[k] = opened
 end
 
 * SETTLING
-* the hold capacitor against the first follower when the switch opens after a full-scale step
+* The hold capacitor when the switch opens after a full-scale step, against the first
+* follower's output just before the switch closed, when it had settled on the RC node.
 let step_worst = 0
 foreach frame 17 18
+  let settled = $frame*10u + 8.1u
   let opened = $frame*10u + 9.6875u
   let hold_step = missing
   let buf_step = missing
   meas tran hold_step find v(hold) at=$&opened
-  meas tran buf_step find v(buf) at=$&opened
+  meas tran buf_step find v(buf) at=$&settled
   if hold_step = missing | buf_step = missing
     let failures = failures + 1
   end

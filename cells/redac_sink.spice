@@ -22,6 +22,9 @@ xnout mid gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4
 * The switch sits on node so that off the node sees one small drain, and the
 * stack of two off devices keeps leakage low at 85 C.
 xswitch node en mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The switch's turn-off leaves mid near -0.15 V and leakage moves it between enables, so the
+* charge drawn from the node at the next start would depend on the time since the last one.
+xmidreset mid enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRING
 * wire estimate

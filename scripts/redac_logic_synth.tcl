@@ -1,8 +1,7 @@
-# Yosys synthesis of redac_logic onto sky130_fd_sc_hd, run from the project root with LOGIC_GATES and TMPDIR=/tmp set.
 yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set output $::env(LOGIC_GATES)
+set output $::env(LOGIC_GATES)  ;# from mk/logic.mk, which also sets TMPDIR=/tmp for abc
 set rtl {
     rtl/redac_logic.sv rtl/redac_sequencer.sv rtl/redac_trim_register.sv rtl/redac_cal_control.sv
     rtl/redac_cal_counter.sv rtl/redac_clock_gate.sv rtl/redac_reset_sync.sv rtl/redac_sync.sv

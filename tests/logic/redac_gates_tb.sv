@@ -60,12 +60,20 @@ module redac_gates_tb;
     int compared = 0;
     bit compare_on = 1'b0;
 
+    // q moves on clk_cal, so it is compared only between discharges.
+    logic signed [13:0] gate_q;
+
+    assign gate_q = {gates.\q[13] , gates.\q[12] , gates.\q[11] , gates.\q[10] , gates.\q[9] , gates.\q[8] ,
+                     gates.\q[7] , gates.\q[6] , gates.\q[5] , gates.\q[4] , gates.\q[3] , gates.\q[2] ,
+                     gates.\q[1] , gates.\q[0] };
+
     task automatic compare(input string edge_name);
         compared++;
-        if (gate_out !== rtl_out) begin
+        if (gate_out !== rtl_out || (!rtl_out[17] && gate_q !== rtl.q)) begin
             failures++;
             if (failures <= 20)
-                $display("FAIL %0t ns after %s: rtl %b gates %b", $time / 1000, edge_name, rtl_out, gate_out);
+                $display("FAIL %0t ns after %s: rtl %b q %0d, gates %b q %0d", $time / 1000, edge_name,
+                         rtl_out, rtl.q, gate_out, gate_q);
         end
     endtask
 
