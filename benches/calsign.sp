@@ -137,7 +137,8 @@ XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 set num_threads=1
 let tc_ns = tc * 1e9
 let lsb_per_ns = 1.12     $ about 7 LSB per 1% of a 625 ns period
-let tolerance = 0.02
+* aims at 0.39 to within 0.01, so the error reached is never above 0.4 LSB
+let tolerance = 0.01
 let window_us = 100
 let failed = 0
 
@@ -146,7 +147,7 @@ let failed = 0
 let phase = 0
 let trim_code = 0
 let weight = 2048
-let target = 0.4
+let target = 0.39
 let first = 1
 let steps = 0
 let tb_now = 625
@@ -287,7 +288,7 @@ while phase < 3
         let valid_plus = $valid_text
         let longest_plus = $longest_text
         let shortest_plus = $shortest_text
-        let target = -0.4
+        let target = -0.39
         let steps = 0
         let phase = 1
         let tb_next = tb_now + (target - error_now) / slope

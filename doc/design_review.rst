@@ -34,7 +34,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
    * - R5
      - Driver leakage into the held node
      - B
-     - Ron under 2 kohm with an hvt stacked off path (37 pA at ff and 85 C)
+     - Ron under 2 kohm with an hvt stacked off path (37 pA at ff and 85 C, schematic driver run by hand)
      - function_corners at ff_hot (not yet run)
    * - R6
      - Trim range misses the poly-width shift
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - A full transistor search does not fit in CI
      - A
      - Search on the analog blocks with the analog second difference, logic run once at the chosen code
-     - function bench run time (about 4.6 min search and 4.5 min whole circuit at tt)
+     - function bench run time (schematic, by hand at tt: about 4.6 CPU-min search and 4.5 CPU-min whole circuit); the CI log has not printed it yet
    * - R11
      - Model RC must be within 355 ppm
      - A
@@ -79,7 +79,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
    * - Case 1
      - A short T_del leaves the resistor's distributed charge as a single-bit error that the model cannot see
      - B
-     - T_del from an RC one-shot, 17.8 ns at tt and 22.2 ns at ss_cold, above the 14 ns that the resistor's settling needs
+     - T_del from an RC one-shot, 17.8 ns at tt and 22.2 ns at ss_cold (schematic driver runs by hand), above the 14 ns that the resistor's settling needs
      - driver block run at each corner; per-bit weights in the model not built yet
    * - Case 2
      - Model rows at 1.62 V would use a chain transfer taken at the corner's own supply

@@ -28,8 +28,7 @@ def test_search_finds_the_crossing():
 
 
 def test_search_sign():
-    trim, _ = function.search(lambda trim: 1234.5 - trim)
-
+    assert function.search(lambda trim: 1234.5 - trim)[0] == 4095
     assert function.search(lambda trim: 1.0)[0] == 0
     assert function.search(lambda trim: -1.0)[0] == 4095
 

@@ -10,13 +10,12 @@ code -> logic -> driver (T_del) -> R (180 kohm) -> node -+- trim bank
 
 ## Results
 
-No figure is signed off yet. The only runs made so far are single-corner schematic runs at tt outside `signoff run`:
+No figure is signed off yet, and `signoff run` has not been run. The figures below come from the search of redac/function.py run by hand at tt on the schematic, outside signoff:
 
 | Figure | Value | Source |
 |---|---|---|
-| Trim code chosen by the search | 1799 | schematic, function bench search at tt |
-| Mid-code step on the node at that code | 1.06 LSB | schematic, function bench search at tt |
-| Bias current into each follower | 1.00 uA (0.75 ss_cold, 1.31 ff_hot) | schematic, whole analog circuit |
+| Trim code chosen by the search | 1799 | schematic, function search at tt, run by hand |
+| Mid-code step on the node at that code | 1.06 LSB | schematic, function search at tt, run by hand |
 
 Every row still open is listed in signoff/pending with its reason.
 

@@ -1,6 +1,8 @@
 # Design failures
 
+Figures here come from schematic runs of the block named, made by hand at each corner outside signoff.
+
 - **T_del from kit delay cells.** A chain of sky130_fd_sc_hd delay cells gave only 0.26 to 0.36 ns a cell, so 14 ns or more would need dozens of cells. The pull-low is now an RC one-shot of res_high_po and MIM between two kit inverters: 17.8 ns at tt, 22.2 ns at ss_cold and 17.9 ns at ff_hot.
 - **Driver off leakage.** A stack of regular pfet_01v8 leaked 2.8 nA into the held node at ff and 85 C. An hvt stack of two leaks 37 pA there.
 - **Transient accuracy.** Without a maximum step, a three-frame run of the core was 1.9 mV off. A 10 ns maximum step stays within 20 uV of a 0.5 ns one.
-- **First follower settling.** In the whole circuit the first follower slews at about 0.3 V/us in both directions with its real load, so a full-scale step just before release is not followed within the 1.8 us tracking window (code 512 after a clear: 0.70 V held against 0.87 V on the node at tt). Open: the follower's slew current must rise.
+- **First follower settling.** In the whole circuit the first follower slews at about 0.3 V/us in both directions with its real load, so a full-scale step just before release is not followed within the 1.8 us tracking window (code 512 after a clear: 0.70 V held against 0.87 V on the node, schematic run of the analog blocks at tt). Open: the follower's slew current must rise.
