@@ -32,7 +32,9 @@ def test_known_bow_gain_and_offset(tmp_path):
     spread = (np.arange(16) - 7.5) ** 2
     assert figures["error_lsb"] == pytest.approx(2 * (1 - 1 / 16 - spread[5] / spread.sum()), rel=1e-6)
     assert figures["settle_lsb"] == pytest.approx(0.5, rel=1e-6)
-    assert figures["gain"] == pytest.approx(0.99, abs=2e-4)
+    # the bump below the middle also tilts the best line by 2 LSB (5 - 7.5) / (pitch sum d^2)
+    pitch = node[1] - node[0]
+    assert figures["gain"] == pytest.approx(0.99 + 2 * LSB * (5 - 7.5) / (pitch * spread.sum()), rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(10.0, abs=0.2)
 
 
