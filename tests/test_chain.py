@@ -35,7 +35,8 @@ def test_known_bow_gain_and_offset(tmp_path):
     # the bump below the middle also tilts the best line by 2 LSB (5 - 7.5) / (pitch sum d^2)
     pitch = node[1] - node[0]
     assert figures["gain"] == pytest.approx(0.99 + 2 * LSB * (5 - 7.5) / (pitch * spread.sum()), rel=1e-6)
-    assert figures["offset_mv"] == pytest.approx(10.0, abs=0.2)
+    tilt = 2 * LSB * (5 - 7.5) / (pitch * spread.sum())
+    assert figures["offset_mv"] == pytest.approx(1e3 * (0.010 + 2 * LSB / 16 - tilt * node.mean()), rel=1e-6)
 
 
 def test_straight_chain_has_no_error(tmp_path):
