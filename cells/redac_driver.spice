@@ -4,9 +4,10 @@
 
 * RELEASE ONE-SHOT
 * T_del is an RC of the same res_high_po and MIM as the network, so T_del/RC holds over corners;
-* 50 kohm with 0.4 pF gives about 18 ns, against 3 ns for the resistor's distributed settling
+* 54 kohm with 0.4 pF gives about 19 ns at tt and 14.5 ns at ff_hot, four times the
+* resistor's distributed settling at every corner
 Xrelb rel VSS VSS VDDA VDDA relb sky130_fd_sc_hd__inv_1
-XRd relb tdel VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XRd relb tdel VSS sky130_fd_pr__res_high_po w=0.69 l=113
 XCd tdel VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 Xreld tdel VSS VSS VDDA VDDA reld sky130_fd_sc_hd__inv_1
 

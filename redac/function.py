@@ -18,17 +18,17 @@ SOURCE_OHMS = 1000
 STEP = "10n"
 
 
-def kit_cells(netlist, names=("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")):
-    """The kit cells that the bench adds, less those that the signoff netlist already defines."""
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
-    library = Path(KIT_CELLS).read_text()
+def kit_cells(netlist, text, library=KIT_CELLS):
+    """Every kit cell that the deck text or the signoff netlist uses and the netlist does not define."""
+    netlist_text = Path(netlist).read_text()
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text))
+    used = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", netlist_text + "\n" + text)) - defined)
+    source = Path(library).read_text()
     found = []
-    for name in names:
-        if name in defined:
-            continue
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", library)
+    for name in used:
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", source)
         if not match:
-            raise ngspice.SimulationError(f"{KIT_CELLS} has no cell {name}")
+            raise ngspice.SimulationError(f"{library} has no cell {name}")
         found.append(match[0])
     return "\n".join(found)
 
@@ -45,10 +45,10 @@ def digital(name, node, source, supply="VDDA", cell="sky130_fd_sc_hd__buf_2"):
             f"X{name} {name}_in 0 0 {supply} {supply} {node} {cell}"]
 
 
-def analog_deck(codes, trim, vdd, kit=""):
+def analog_deck(codes, trim, vdd):
     """Conversions of the given codes on every analog block, controls from bench sources through kit cells."""
     bit, rel, samp = frames.levels(codes)
-    lines = [kit, hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}"]
+    lines = [hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}"]
     lines += digital("bit", "bit", frames.pwl(bit, vdd))
     lines += digital("rel", "rel", frames.pwl(rel, vdd))
     lines += digital("samp", "samp", frames.pwl(samp, vdd))
@@ -67,9 +67,9 @@ def analog_deck(codes, trim, vdd, kit=""):
     return "\n".join(lines)
 
 
-def second_difference(trim, vdd, simulate, kit=""):
+def second_difference(trim, vdd, simulate):
     """V(511) - 2 V(512) + V(513) on the node, in volts, at one trim code."""
-    found = simulate(analog_deck(SEARCH_CODES, trim, vdd, kit), f"search_{trim:04d}",
+    found = simulate(analog_deck(SEARCH_CODES, trim, vdd), f"search_{trim:04d}",
                      [f"node{frame}" for frame in range(len(SEARCH_CODES))])
     levels = [found[f"node{frame}"] for frame in range(len(SEARCH_CODES))]
     return fit.second_difference(*levels), levels
@@ -98,12 +98,12 @@ def cosim_logic():
     return (ROOT / "cells/redac_logic_cosim.spice").read_text().replace("$ROOT", str(ROOT))
 
 
-def top_deck(trim, vdd, codes, kit=""):
+def top_deck(trim, vdd, codes):
     """The whole circuit with its logic (d_cosim view): reset, trim_load of the chosen trim, then the codes."""
     period, frame = frames.PERIOD, frames.frame_length()
     start = frame
     end = (len(codes) + 4.5) * frame
-    lines = [kit, hierarchy("redac_core", "redac_top"),
+    lines = [hierarchy("redac_core", "redac_top"),
              cosim_logic(),
              f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}"]
     lines += digital("clk", "clk_bit", f"pulse(0 {vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
@@ -154,8 +154,10 @@ def read_frames(table, vdd, period=frames.PERIOD):
     return found
 
 
-def figures(held, trim, vdd):
-    """midcode_step_lsb, error_lsb and trim_change_lsb from the held levels at the chosen trim."""
+def figures(held, trim, vdd, node_levels):
+    """Figures of the held levels at the chosen trim, and the node's own mid-code step from the search.
+
+    node_levels are V(511) and V(512) on the RC node at the chosen trim, from the core alone."""
     after = [(code, level) for code, used, level in held if used == trim]
     levels = {}
     for code, level in after:
@@ -169,8 +171,12 @@ def figures(held, trim, vdd):
     lsb = (held_levels[-1] - held_levels[0]) / (codes[-1] - codes[0])
     if lsb <= 0:
         raise ngspice.SimulationError("the held levels fall with the code")
+    held_step = (levels[512][-1] - levels[511][-1]) / lsb
+    node_step = (node_levels[1] - node_levels[0]) / lsb
     result = {
-        "midcode_step_lsb": (levels[512][-1] - levels[511][-1]) / lsb,
+        "midcode_step_lsb": held_step,
+        "node_step_lsb": node_step,
+        "step_agreement_lsb": abs(held_step - node_step),
         "error_lsb": fit.worst(error / lsb),
         "gain_error_pct": 100 * abs(lsb * 1024 / vdd - 1),
     }
@@ -184,21 +190,31 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     def simulate(body, name, wanted):
-        return ngspice.values(ngspice.run(body, folder, name, header, netlist), wanted)
+        return ngspice.values(ngspice.run(body + "\n" + kit_cells(netlist, body), folder, name, header, netlist),
+                              wanted)
 
-    trim, history = search(lambda code: second_difference(code, vdd, simulate)[0])
+    node = {}
+
+    def measure(code):
+        value, node[code] = second_difference(code, vdd, simulate)
+        return value
+
+    trim, history = search(measure)
     for trial, value in history:
         print(f"search trim {trial:4d}: second difference {value * 1e3:+.4f} mV")
     print(f"trim_code = {trim}")
+    if trim not in node:
+        measure(trim)
+    print(f"node at trim {trim}: " + ", ".join(f"V({code}) = {level:.6f} V" for code, level in zip(SEARCH_CODES, node[trim])))
 
     codes = (511, 512) + CHAIN_CODES
-    log = ngspice.run(top_deck(trim, vdd, codes), folder, "top", header, netlist)
-    del log
+    body = top_deck(trim, vdd, codes)
+    ngspice.run(body + "\n" + kit_cells(netlist, body), folder, "top", header, netlist)
     table = ngspice.read_table(Path(folder) / "top.txt", 15)
     held = read_frames(table, vdd)
     for code, used, level in held:
         print(f"held code {code:4d} trim {used:4d}: {level:.6f} V")
-    for name, value in figures(held, trim, vdd).items():
+    for name, value in figures(held, trim, vdd, node[trim]).items():
         print(f"{name} = {value:.6g}")
 
 

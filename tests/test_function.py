@@ -33,37 +33,48 @@ def test_search_sign():
     assert function.search(lambda trim: -1.0)[0] == 4095
 
 
+NODE = (0.9, 0.9 + 0.6 * LSB)
+
+
 def test_figures_known_answer():
-    result = function.figures(held_levels(bow=0.8, step=1.3), 100, VDD)
+    result = function.figures(held_levels(bow=0.8, step=1.3), 100, VDD, NODE)
     assert result["error_lsb"] == pytest.approx(0.8, abs=1e-6)
     assert result["midcode_step_lsb"] == pytest.approx(1.3, abs=1e-6)
+    assert result["node_step_lsb"] == pytest.approx(0.6, abs=1e-6)
+    assert result["step_agreement_lsb"] == pytest.approx(0.7, abs=1e-6)
     assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_figures_step_agreement_is_a_magnitude():
+    result = function.figures(held_levels(step=0.6), 100, VDD, (0.9, 0.9 + 1.3 * LSB))
+    assert result["node_step_lsb"] == pytest.approx(1.3, abs=1e-6)
+    assert result["step_agreement_lsb"] == pytest.approx(0.7, abs=1e-6)
+
+
 def test_figures_error_is_a_magnitude():
-    assert function.figures(held_levels(bow=-0.8), 100, VDD)["error_lsb"] == pytest.approx(0.8, abs=1e-6)
+    assert function.figures(held_levels(bow=-0.8), 100, VDD, NODE)["error_lsb"] == pytest.approx(0.8, abs=1e-6)
 
 
 def test_figures_trim_change():
     held = held_levels()
     held[0] = (511, 100, held[0][2] + 0.5 * LSB)
-    assert function.figures(held, 100, VDD)["trim_change_lsb"] == pytest.approx(0.5, abs=1e-6)
+    assert function.figures(held, 100, VDD, NODE)["trim_change_lsb"] == pytest.approx(0.5, abs=1e-6)
 
 
 def test_figures_other_trim_fails():
     with pytest.raises(SimulationError):
-        function.figures(held_levels(trim=7), 100, VDD)
+        function.figures(held_levels(trim=7), 100, VDD, NODE)
 
 
 def test_figures_missing_code_fails():
     with pytest.raises(SimulationError):
-        function.figures([row for row in held_levels() if row[0] != 512], 100, VDD)
+        function.figures([row for row in held_levels() if row[0] != 512], 100, VDD, NODE)
 
 
 def test_figures_falling_levels_fail():
     held = [(code, trim, 1.0 - level) for code, trim, level in held_levels()]
     with pytest.raises(SimulationError):
-        function.figures(held, 100, VDD)
+        function.figures(held, 100, VDD, NODE)
 
 
 def synthetic_table(code, trim, level):
@@ -91,11 +102,13 @@ def test_read_frames_without_valid_fails():
         function.read_frames(table, VDD)
 
 
-def test_kit_cells_skips_defined(tmp_path):
+def test_kit_cells_adds_what_the_deck_and_leaves_use(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
-    text = function.kit_cells(netlist)
+    netlist.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n"
+                       ".subckt leaf a b\nX1 a 0 0 b b n sky130_fd_sc_hd__inv_1\n.ends\n")
+    text = function.kit_cells(netlist, "X2 a 0 0 v v b sky130_fd_sc_hd__buf_1\nX3 a 0 0 v v c sky130_fd_sc_hd__buf_2")
     assert ".subckt sky130_fd_sc_hd__buf_1 " in text
+    assert ".subckt sky130_fd_sc_hd__inv_1 " in text
     assert "buf_2" not in text
 
 
@@ -103,4 +116,11 @@ def test_kit_cells_unknown_cell_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("")
     with pytest.raises(SimulationError):
-        function.kit_cells(netlist, ["sky130_fd_sc_hd__nothere_1"])
+        function.kit_cells(netlist, "X1 a b sky130_fd_sc_hd__nothere_1")
+
+
+def test_kit_cells_missing_library_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    with pytest.raises(OSError):
+        function.kit_cells(netlist, "X1 a b sky130_fd_sc_hd__buf_1", tmp_path / "nokit.spice")

@@ -6,3 +6,5 @@ Figures here come from schematic runs of the block named, made by hand at each c
 - **Driver off leakage.** A stack of regular pfet_01v8 leaked 2.8 nA into the held node at ff and 85 C. An hvt stack of two leaks 37 pA there.
 - **Transient accuracy.** Without a maximum step, a three-frame run of the core was 1.9 mV off. A 10 ns maximum step stays within 20 uV of a 0.5 ns one.
 - **First follower settling.** In the whole circuit the first follower slews at about 0.3 V/us in both directions with its real load, so a full-scale step just before release is not followed within the 1.8 us tracking window (code 512 after a clear: 0.70 V held against 0.87 V on the node, schematic run of the analog blocks at tt). Open: the follower's slew current must rise.
+- **Function bench under signoff.** The command bench never passed the kit's standard cells to its decks, so every run stopped at `unknown subckt ... sky130_fd_sc_hd__buf_1` and the function rows had no value. The bench now adds every kit cell that its decks and the signoff netlist use.
+- **T_del short at ff_hot.** The driver bench, with the kit buffers on rel, gave 13.6 ns at ff_hot, under the 14 ns that the resistor's distributed settling needs. The one-shot resistor went from 105 um to 113 um: 14.5 ns at ff_hot, 19.1 ns at tt and 29.6 ns at ss_cold (driver bench through signoff sim, schematic).
