@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 
 include mk/logic.mk
 
-.PHONY: all sim test pytest
+.PHONY: all sim test pytest crossings
 
 all: logic-vvp
 
@@ -15,9 +15,13 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: all pytest
+test: all pytest logic-test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Each block's shortest bench once at the crossings of the specification's ranges; writes doc/crossings.md
+crossings: all
+	$(PYTHON) scripts/crossings.py
