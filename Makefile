@@ -19,7 +19,9 @@ test: all pytest logic-test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config; status=$$?; \
+	  $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
 # Each block's shortest bench once at the crossings of the specification's ranges; writes doc/crossings.md
