@@ -79,8 +79,8 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
    * - Case 1
      - A short T_del leaves the resistor's distributed charge as a single-bit error that the model cannot see
      - B
-     - T_del from an RC one-shot, 17.8 ns at tt and 22.2 ns at ss_cold (schematic driver runs by hand), above the 14 ns that the resistor's settling needs
-     - driver block run at each corner; per-bit weights in the model not built yet
+     - T_del from an RC one-shot of the network's own poly and MIM, at least 14 ns at every corner. The model's per-bit weights from single-bit conversions are not built yet and are on the pending list
+     - tdel row of the driver bench at every corner and at the crossings
    * - Case 2
      - Model rows at 1.62 V would use a chain transfer taken at the corner's own supply
      - A
@@ -96,3 +96,84 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - B
      - The IP inserts the code-0 frame, keeps the switch open and suppresses valid for it
      - logic bench trim-load case
+
+Review of the first cut
+-----------------------
+
+The first cut was run in a clean clone and its netlists and waveforms were read. The findings below were measured on that cut (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Every function row errors in a clean clone, because the bench's decks lack the kit's standard cells
+     - A
+     - The bench adds every kit cell that its decks and the signoff netlist use
+     - function rows give values in CI; tests/test_function.py
+   * - R15
+     - The first follower slews at 0.3 to 0.4 V/us, so the held mid-code step is -102 LSB at tt
+     - A
+     - Both followers redesigned, each compensated and biased for its own load
+     - chain settle_step row at every corner; function rows
+   * - R16
+     - The power bench errors because make never builds the gate netlist
+     - A
+     - make all builds the gate netlist from the RTL
+     - power row in CI
+   * - R17
+     - The calibration-sign bench converges short of +0.4 LSB at ss_cold and a discharge misses its window
+     - B
+     - Bracketed detuning and a window sized from the measured discharge
+     - cal_sign at every corner
+   * - R18
+     - The second follower has 63.5 degrees at ff_hot before layout
+     - B
+     - Both followers at 65 to 80 degrees
+     - stability rows at every corner
+   * - R19
+     - README figures came from runs made by hand
+     - C
+     - Every documented figure comes from signoff run and names it
+     - README against the CI log
+
+Review of the follower revision
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Boosting the first cut's follower takes the total to 31 uW
+     - A
+     - A smaller Miller capacitor, so the first follower settles in time with no boost
+     - power row
+   * - R21
+     - One compensation cannot serve the 1.1 pF and 5 pF loads
+     - A
+     - One topology, each instance sized for its own load
+     - both phase-margin rows at every corner, across the input range
+   * - R22
+     - The second follower's input overlap moves the held level as its source settles after the switch opens
+     - B
+     - The second follower settles close to the hold node before the switch opens
+     - chain history_lsb row, one code held after a full-range drop and after a small step
+   * - R23
+     - Slew and bandwidth are tied in a weak-inversion pair, so 3 V/us and 3.2 MHz cannot both hold
+     - A
+     - The row asks for settling to 0.1 LSB in 1.2 us instead
+     - chain settle_step row at every corner
+   * - R24
+     - A boosted tail lifts the native pair's floor above 0.2 V at ss_cold
+     - A
+     - The tail is never boosted
+     - chain row at ss_cold with its lowest level at 0.2 V
