@@ -23,7 +23,8 @@ Xbias vddab 0 ibias1 ibias2 vddab redac_bias
 
 * LEVELS
 * frame 0 settles the first level, frames 1 to 16 visit the 16 levels in bit-reversed order,
-* frames 17 and 18 take full-scale steps down and up for the settling figure
+* frames 17 and 18 take full-scale steps down and up for the settling figure, and frame 20
+* holds the level of frame 17 again after a one-pitch step
 Vlevel lev 0 pwl(
 + 0 {low}
 + {10u} {low} {10u + edge} {low}
@@ -43,7 +44,9 @@ Vlevel lev 0 pwl(
 + {150u} {low + 11*pitch} {150u + edge} {low + 7*pitch}
 + {160u} {low + 7*pitch} {160u + edge} {high}
 + {170u} {high} {170u + edge} {low}
-+ {180u} {low} {180u + edge} {high})
++ {180u} {low} {180u + edge} {high}
++ {190u} {high} {190u + edge} {low + pitch}
++ {200u} {low + pitch} {200u + edge} {low})
 
 * RC NODE
 * 180 kohm and 5 pF, the source impedance of the DAC node
@@ -58,17 +61,19 @@ Xbuf sctl 0 0 vddas vddas samp sky130_fd_sc_hd__buf_2
 * CHAIN
 Xf1 vdda1 0 ibias1 node buf buf redac_follower
 Xs vddas 0 samp buf hold vout redac_sample
-Xf2 vdda2 0 ibias2 hold vout vout redac_follower
+Xf2 vdda2 0 ibias2 hold vout vout redac_follower rated_load=1
 * 50 x 50 MIM: the rated 5 pF load
 Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .control
 set num_threads=1
 save v(node) v(buf) v(hold) v(vout) i(vdda1) i(vdda2)
-tran 10n 190u
+tran 10n 220u
 
 * A failed measure keeps its last value, so each one is preset to a value no run can give
 * and the table is written only when every measure has replaced it.
+* The bench's own node is still settling by a few tenths of an LSB at the slow corner, so
+* each level is taken against the node at the same instant.
 let missing = 1e6
 let failures = 0
 let lsb = supply_v/1024
@@ -76,53 +81,58 @@ let node_at = vector(16)
 let vout_at = vector(16)
 let settle_at = vector(16)
 let times = vector(16)
-foreach frame 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+let step_worst = 0
+let held_after = vector(21)
+foreach frame 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 20
   let k = $frame - 1
   let settled = $frame*10u + 8.1u
   let opened = $frame*10u + 9.6875u
   let held = $frame*10u + 18u
   let node_open = missing
+  let node_settled = missing
   let hold_open = missing
   let buf_settled = missing
   let vout_held = missing
   meas tran node_open find v(node) at=$&opened
+  meas tran node_settled find v(node) at=$&settled
   meas tran hold_open find v(hold) at=$&opened
   meas tran buf_settled find v(buf) at=$&settled
   meas tran vout_held find v(vout) at=$&held
-  if node_open = missing | hold_open = missing | buf_settled = missing | vout_held = missing
+  if node_open = missing | node_settled = missing | hold_open = missing | buf_settled = missing | vout_held = missing
     let failures = failures + 1
   end
-  let node_at[k] = node_open
-  let vout_at[k] = vout_held
-  let settle_at[k] = hold_open - buf_settled
-  let times[k] = opened
+
+  * hold capacitor when the switch opens, against the first follower's output before the
+  * switch closed, both taken from the node
+  let settle_error = (hold_open - node_open) - (buf_settled - node_settled)
+  let held_after[$frame] = vout_held - node_open
+  if $frame < 17
+    let node_at[k] = node_open
+    let vout_at[k] = vout_held
+    let settle_at[k] = settle_error
+    let times[k] = opened
+  end
+
+  * SETTLING
+  * frames 17 and 18 follow full-scale steps down and up
+  if $frame = 17 | $frame = 18
+    let step_error = abs(settle_error)/lsb
+    if step_error > step_worst
+      let step_worst = step_error
+    end
+  end
 end
 
-* SETTLING
-* The hold capacitor when the switch opens after a full-scale step, against the first
-* follower's output just before the switch closed, when it had settled on the RC node.
-let step_worst = 0
-foreach frame 17 18
-  let settled = $frame*10u + 8.1u
-  let opened = $frame*10u + 9.6875u
-  let hold_step = missing
-  let buf_step = missing
-  meas tran hold_step find v(hold) at=$&opened
-  meas tran buf_step find v(buf) at=$&settled
-  if hold_step = missing | buf_step = missing
-    let failures = failures + 1
-  end
-  let step_error = abs(hold_step - buf_step)/lsb
-  if step_error > step_worst
-    let step_worst = step_error
-  end
-end
+* HISTORY
+* The same level held after the full-scale drop of frame 17 and after the small step of frame 20.
+let history = abs(held_after[17] - held_after[20])/lsb
 
 * SUPPLY CURRENT
+* average over the 16 levels
 let supply_first = missing
 let supply_second = missing
-meas tran supply_first avg i(vdda1) from=150u to=160u
-meas tran supply_second avg i(vdda2) from=150u to=160u
+meas tran supply_first avg i(vdda1) from=10u to=170u
+meas tran supply_second avg i(vdda2) from=10u to=170u
 if supply_first = missing | supply_second = missing
   let failures = failures + 1
 end
@@ -131,6 +141,7 @@ let second_ua = abs(supply_second)*1e6
 
 if failures = 0
   echo "settle_step_lsb = $&step_worst"
+  echo "history_lsb = $&history"
   echo "supply_first_ua = $&first_ua"
   echo "supply_second_ua = $&second_ua"
   set run = $curplot

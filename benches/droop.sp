@@ -40,7 +40,7 @@ Xbuf sctl 0 0 VDDA VDDA samp sky130_fd_sc_hd__buf_2
 * CHAIN
 Xf1 VDDA 0 ibias1 node buf buf redac_follower
 Xs VDDA 0 samp buf hold vout redac_sample
-Xf2 VDDA 0 ibias2 hold vout vout redac_follower
+Xf2 VDDA 0 ibias2 hold vout vout redac_follower rated_load=1
 * 50 x 50 MIM: the rated 5 pF load
 Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

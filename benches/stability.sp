@@ -32,7 +32,7 @@ Xbuf sctl 0 0 VDDA VDDA samp sky130_fd_sc_hd__buf_2
 Xf1 VDDA 0 ibias1 node inn1 buf redac_follower
 Vinj1 buf inn1 dc 0 ac 0
 Xs VDDA 0 samp buf hold vout redac_sample
-Xf2 VDDA 0 ibias2 hold inn2 vout redac_follower
+Xf2 VDDA 0 ibias2 hold inn2 vout redac_follower rated_load=1
 Vinj2 vout inn2 dc 0 ac 0
 * 50 x 50 MIM: the rated 5 pF load
 Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50

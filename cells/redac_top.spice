@@ -9,7 +9,7 @@
 .subckt redac_analog VDDA VSS bit rel samp sink_en comp_pwr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 comp_q node hold vout
 Xcore VDDA VSS bit rel samp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 node buf hold vout redac_core
 Xfirst VDDA VSS ib_first node buf buf redac_follower
-Xsecond VDDA VSS ib_second hold vout vout redac_follower
+Xsecond VDDA VSS ib_second hold vout vout redac_follower rated_load=1
 Xsink VDDA VSS sink_en ib_sink node redac_sink
 Xcomparator VDDA VSS comp_pwr node comp_q redac_comparator
 Xbias VDDA VSS ib_first ib_second ib_sink redac_bias
