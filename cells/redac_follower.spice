@@ -1,22 +1,20 @@
 .subckt redac_follower VDDA VSS ibias inp inn out rated_load=0
 
 * SIZES
-* rated_load=0 sizes it for the sampling switch and 1 pF hold capacitor, rated_load=1 for the 5 pF output load
-* currents in units of 0.25 uA, each unit a 4/8 device at the reference's density
-.param pair_w={rated_load ? 2 : 8}
-.param tail_n={rated_load ? 1 : 2}
-.param fold_n={rated_load ? 1.5 : 3}
-.param out_n={rated_load ? 7 : 11}
-.param mirror_w=1
-.param sink_l=2
-.param sink_w={mirror_w*out_n/(fold_n - tail_n/2)*sink_l/2}
-.param casc_w=1
-.param casc_l=2
+* rated_load=0 sizes it for the sampling switch and 1 pF hold capacitor, rated_load=1 for the 5 pF output load.
+* Currents count units of 0.25 uA at tt; a unit is a 4/8 device at the reference's density.
+.param pair_w={rated_load ? 4 : 8}
+.param degen_l={rated_load ? 95 : 20}
+.param tail_n={rated_load ? 1.5 : 2}
+.param fold_n={rated_load ? 2 : 3}
+.param out_n={rated_load ? 6.5 : 11}
+.param mirror_l={rated_load ? 4 : 2}
+.param sink_w={rated_load ? 3 : 5.5}
+.param sink_l={rated_load ? 1 : 2}
 .param cc_side={rated_load ? 11.2 : 10}
-.param rz_l={rated_load ? 400 : 150}
+.param rz_l={rated_load ? 600 : 150}
 .param tail_w={4*tail_n}
-.param fold_l=4
-.param fold_w={4*fold_n*fold_l/8}
+.param fold_w={2*fold_n}
 .param out_w={4*out_n}
 
 * BIAS
@@ -24,26 +22,29 @@
 Xref vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 ad=4.64 as=4.64 pd=35.44 ps=35.44
 * 200 kohm: cascode gate 0.2 V under vbp with no extra branch
 Xrcas vbp ibias VSS sky130_fd_pr__res_high_po w=1.41 l=867
-Xpn vbn vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpn vbn vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NATIVE INPUT PAIR
-X1a fa inp tail VSS sky130_fd_pr__nfet_03v3_nvt w={pair_w} l=0.9 ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58}
-X1b fb inn tail VSS sky130_fd_pr__nfet_03v3_nvt w={pair_w} l=0.9 ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58}
+X1a fa inp sa VSS sky130_fd_pr__nfet_03v3_nvt w={pair_w} l=0.9 ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58}
+X1b fb inn sb VSS sky130_fd_pr__nfet_03v3_nvt w={pair_w} l=0.9 ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58}
+* degeneration sets the slew rate apart from the crossover
+Xra sa tail VSS sky130_fd_pr__res_high_po w=0.35 l={degen_l}
+Xrb sb tail VSS sky130_fd_pr__res_high_po w=0.35 l={degen_l}
 Xt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w={tail_w} l=8 ad={0.29*tail_w} as={0.29*tail_w} pd={2*tail_w+0.58} ps={2*tail_w+0.58}
 
 * FOLDED CASCODE
 * each folding source carries at least the whole tail, so a slewing pair never starves its cascode
-Xpa fa vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l={fold_l} ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
-Xpb fb vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l={fold_l} ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
-Xca o1 ibias fa VDDA sky130_fd_pr__pfet_01v8_lvt w={casc_w} l={casc_l} ad={0.29*casc_w} as={0.29*casc_w} pd={2*casc_w+0.58} ps={2*casc_w+0.58}
-Xcb dm ibias fb VDDA sky130_fd_pr__pfet_01v8_lvt w={casc_w} l={casc_l} ad={0.29*casc_w} as={0.29*casc_w} pd={2*casc_w+0.58} ps={2*casc_w+0.58}
-Xna o1 dm VSS VSS sky130_fd_pr__nfet_01v8 w={mirror_w} l=2 ad={0.29*mirror_w} as={0.29*mirror_w} pd={2*mirror_w+0.58} ps={2*mirror_w+0.58}
-Xnb dm dm VSS VSS sky130_fd_pr__nfet_01v8 w={mirror_w} l=2 ad={0.29*mirror_w} as={0.29*mirror_w} pd={2*mirror_w+0.58} ps={2*mirror_w+0.58}
+Xpa fa vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=4 ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
+Xpb fb vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=4 ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
+Xca o1 ibias fa VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcb dm ibias fb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xna o1 dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnb dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOW-RANGE PMOS PAIR
 * steering device 20 times the pair's W/L keeps the pair off above 0.2 V at every corner
-Xpt ptail vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpt ptail vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsteer VSS VSS ptail VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X2a o1 inp ptail VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 X2b dm inn ptail VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
