@@ -23,8 +23,8 @@ Xbias vddab 0 ibias1 ibias2 vddab redac_bias
 
 * LEVELS
 * frame 0 settles the first level, frames 1 to 16 visit the 16 levels in bit-reversed order,
-* frames 17 and 18 take full-scale steps down and up for the settling figure, and frame 20
-* holds the level of frame 17 again after a one-pitch step
+* frames 17 and 18 take full-scale steps down and up for the settling figure, and frames 20
+* and 22 hold the levels of frames 17 and 18 again, each after a one-pitch step
 Vlevel lev 0 pwl(
 + 0 {low}
 + {10u} {low} {10u + edge} {low}
@@ -46,7 +46,9 @@ Vlevel lev 0 pwl(
 + {170u} {high} {170u + edge} {low}
 + {180u} {low} {180u + edge} {high}
 + {190u} {high} {190u + edge} {low + pitch}
-+ {200u} {low + pitch} {200u + edge} {low})
++ {200u} {low + pitch} {200u + edge} {low}
++ {210u} {low} {210u + edge} {high - pitch}
++ {220u} {high - pitch} {220u + edge} {high})
 
 * RC NODE
 * 180 kohm and 5 pF, the source impedance of the DAC node
@@ -68,7 +70,7 @@ Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .control
 set num_threads=1
 save v(node) v(buf) v(hold) v(vout) i(vdda1) i(vdda2)
-tran 10n 220u
+tran 10n 240u
 
 * A failed measure keeps its last value, so each one is preset to a value no run can give
 * and the table is written only when every measure has replaced it.
@@ -82,8 +84,8 @@ let vout_at = vector(16)
 let settle_at = vector(16)
 let times = vector(16)
 let step_worst = 0
-let held_after = vector(21)
-foreach frame 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 20
+let held_after = vector(23)
+foreach frame 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 20 22
   let k = $frame - 1
   let settled = $frame*10u + 8.1u
   let opened = $frame*10u + 9.6875u
@@ -124,8 +126,12 @@ foreach frame 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 20
 end
 
 * HISTORY
-* The same level held after the full-scale drop of frame 17 and after the small step of frame 20.
+* each end of the range held after a full-scale step and after a one-pitch step
 let history = abs(held_after[17] - held_after[20])/lsb
+let history_rise = abs(held_after[18] - held_after[22])/lsb
+if history_rise > history
+  let history = history_rise
+end
 
 * SUPPLY CURRENT
 * average over the 16 levels

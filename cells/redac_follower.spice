@@ -7,7 +7,7 @@
 .param degen_l={rated_load ? 95 : 20}
 .param tail_n={rated_load ? 1.5 : 2}
 .param fold_n={rated_load ? 2 : 3}
-.param out_n={rated_load ? 6.5 : 11}
+.param out_n={rated_load ? 6.5 : 13}
 .param mirror_l={rated_load ? 4 : 2}
 .param sink_w={rated_load ? 3 : 5.5}
 .param sink_l={rated_load ? 1 : 2}
