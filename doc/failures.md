@@ -8,3 +8,9 @@ Figures here come from schematic runs of the block named, made by hand at each c
 - **First follower settling.** In the whole circuit the first follower slews at about 0.3 V/us in both directions with its real load, so a full-scale step just before release is not followed within the 1.8 us tracking window (code 512 after a clear: 0.70 V held against 0.87 V on the node, schematic run of the analog blocks at tt). Open: the follower's slew current must rise.
 - **Function bench under signoff.** The command bench never passed the kit's standard cells to its decks, so every run stopped at `unknown subckt ... sky130_fd_sc_hd__buf_1` and the function rows had no value. The bench now adds every kit cell that its decks and the signoff netlist use.
 - **T_del short at ff_hot.** The driver bench, with the kit buffers on rel, gave 13.6 ns at ff_hot, under the 14 ns that the resistor's distributed settling needs. The one-shot resistor went from 105 um to 113 um: 14.5 ns at ff_hot, 19.1 ns at tt and 29.6 ns at ss_cold (driver bench through signoff sim, schematic).
+- **Folding sources in triode.** The first cut's folding PMOS sources ran at 1/8 of the reference's density and sat in triode at 0.16 V, which halved the follower's gain-bandwidth. The current sources now run at the reference's density (4/8 a unit) with l = 4 on the folding pair.
+- **Cascode pole and headroom.** An 8/8 cascode put about 150 fF on the folding node, a pole near 5 MHz, and a short wide one left the native pair 7 mV of drain headroom at the top of the range at ff_hot (61 dB of loop gain). A 1/2 cascode balances the two.
+- **Second follower's sink pole.** A 70 fF output-sink gate behind a large zero resistor put a pole near 3.6 MHz. The sink is now 3/1.
+- **Held level after a full-range drop.** At ss_cold vout still lagged 0.25 V when the switch opened and the held level moved 0.30 LSB. A degenerated input pair gives the second follower 1.5 V/us without raising its crossover.
+- **Rising step overshoot.** A class-A output source slower than the first stage left 5 LSB of error at 1.2 us at ss_cold. The first follower's output source is now 3.25 uA.
+- **Chain settling figure.** The chain bench compared the hold capacitor with a node that was itself still settling. The figure is now taken against the RC node at the same instant.
