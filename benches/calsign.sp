@@ -232,6 +232,8 @@ while phase < 5
   if run_phase = 3
     delete all
     let pilot = 0
+    let pilot_start = vdd_now
+    let pilot_trip = 0
     if time[length(time) - 1] < full_stop - 1u
       meas tran pilot_start find v(comp_q) at=$&son1
       meas tran pilot_trip when v(comp_q)=$&half rise=1 from=$&son1
@@ -248,7 +250,6 @@ while phase < 5
     let trips = vector(4)
     let starts = vector(4)
     let ends = vector(4)
-    let at_trip = vector(4)
     let starts[0] = son1
     let starts[1] = son2
     let starts[2] = son3
