@@ -6,10 +6,13 @@ Hold droop: a held 1.3 V over 10 us while the next conversion runs to 0 and to f
 .param vdd=1.8
 .param held=1.3
 .param edge=20n
+.param vddd_offset=0
 .csparam supply_v={vdd}
 
-* SUPPLY
+* SUPPLIES
+* VDDD can be set apart from VDDA to show that a low logic rail cannot open the switch
 Vdda VDDA 0 {vdd}
+Vddd VDDD 0 {vdd + vddd_offset}
 
 * BIAS
 * ib_sink feeds the calibration sink in the chip; here it sinks from the supply
@@ -31,11 +34,13 @@ Xcnode node 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * tracks all of frame 0 and periods 13 to 15 of frame 2, opening on the falling clk_bit edge in
 * period 15; the switch stays open through frames 1 and 3 so each hold lasts a full 10 us
 Vsamp sctl 0 pwl(
-+ 0 {vdd}
-+ {9.6875u} {vdd} {9.6875u + 1n} 0
-+ {28.125u} 0 {28.125u + 1n} {vdd}
-+ {29.6875u} {vdd} {29.6875u + 1n} 0)
-Xbuf sctl 0 0 VDDA VDDA samp sky130_fd_sc_hd__buf_2
++ 0 {vdd + vddd_offset}
++ {9.6875u} {vdd + vddd_offset} {9.6875u + 1n} 0
++ {28.125u} 0 {28.125u + 1n} {vdd + vddd_offset}
++ {29.6875u} {vdd + vddd_offset} {29.6875u + 1n} 0)
+* the logic's own output cell on VDDD, then the VDDA buffer of redac_top
+Xlogic sctl 0 0 VDDD VDDD samp_logic sky130_fd_sc_hd__buf_1
+Xbuf samp_logic 0 0 VDDA VDDA samp sky130_fd_sc_hd__buf_2
 
 * CHAIN
 Xf1 VDDA 0 ibias1 node buf buf redac_follower
