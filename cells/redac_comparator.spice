@@ -11,9 +11,10 @@ xclamp first pwrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * FIRST STAGE
 * Both devices are lvt, so their thresholds move together and the trip stays near
 * 0.455 VDD over process, supply and temperature.
-* 0.42/0.38 against 0.42/0.4: trip 55 to 85 mV below mid-scale; at the trip the Miller
-* gain of about 25 brings the input to 4.8 fF at ss_cold, so L is kept short
-xinp first in head VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.38 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/0.45 against 0.42/0.4: trip at 0.436 to 0.446 VDD, 50 to 100 mV under V(512) on the
+* trimmed node; at the trip the Miller gain of about 25 brings the input to about 5 fF, so L
+* is kept short
+xinp first in head VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.45 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinn first in VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 100 fF: limits the noise bandwidth
 xcfirst first VSS sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
