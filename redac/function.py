@@ -68,10 +68,14 @@ def analog_deck(codes, trim, vdd):
 
 
 def second_difference(trim, vdd, simulate):
-    """V(511) - 2 V(512) + V(513) on the node, in volts, at one trim code."""
-    found = simulate(analog_deck(SEARCH_CODES, trim, vdd), f"search_{trim:04d}",
-                     [f"node{frame}" for frame in range(len(SEARCH_CODES))])
-    levels = [found[f"node{frame}"] for frame in range(len(SEARCH_CODES))]
+    """V(511) - 2 V(512) + V(513) on the node, in volts, at one trim code.
+
+    A code-0 frame goes first, as after every trim change in the logic. The first frame after the
+    operating point reads 1.6 mV low at tt, so no figure is taken from it."""
+    codes = (0,) + SEARCH_CODES
+    found = simulate(analog_deck(codes, trim, vdd), f"search_{trim:04d}",
+                     [f"node{frame}" for frame in range(1, len(codes))])
+    levels = [found[f"node{frame}"] for frame in range(1, len(codes))]
     return fit.second_difference(*levels), levels
 
 
