@@ -6,7 +6,8 @@ include mk/logic.mk
 
 .PHONY: all sim test pytest
 
-all: logic-vvp
+# The power bench simulates the logic as its gate netlist of kit cells.
+all: logic-vvp logic-gates
 
 # Whole circuit at the typical corner: trim search, then codes converted with the logic running
 sim: all
