@@ -55,8 +55,9 @@ let ib_second_ua = abs(i(vsecond)[last]) * 1e6
 let ib_sink_na = abs(i(vsinkref)[last]) * 1e9
 let supply_ua = abs(i(vsupply)[last]) * 1e6
 let kick_v = v(xbias.kick)[last]
-* a reference that never started also reads as settled, so a dead output counts the whole window
-if ib_first_ua < 0.3 or ib_second_ua < 0.3 or ib_sink_na < 10
+* A reference that never started also reads as settled, and a run that stopped early has no final
+* value, so either counts the whole window.
+if ib_first_ua < 0.3 or ib_second_ua < 0.3 or ib_sink_na < 10 or time[last] < tstop - tmax
   let settle_us = (tstop - tramp) * 1e6
 end
 print settle_us ib_first_ua ib_second_ua ib_sink_na supply_ua kick_v
