@@ -15,8 +15,10 @@ XR7 n6 n7 VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
 XR8 n7 node VSS sky130_fd_pr__res_high_po w=1.41 l=96.5
 
 * FIXED CAPACITOR
-* 40.5 um square, 3.34 pF: the node's fixed part stays under 3.6 pF with the parasitics below
-XC1 node VSS sky130_fd_pr__cap_mim_m3_1 w=40.5 l=40.5
+* 41.7 um square, 3.54 pF: centres the bank on the kit's RC spread, so ss devices with res and
+* cap low at -40 C still find a trim below the top of the bank, and ff devices with res and cap
+* high at 85 C one above its bottom
+XC1 node VSS sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
 
 * WIRING
 * wire estimate: node route to the bank, followers, sink and comparator
