@@ -17,3 +17,6 @@ Figures here come from schematic runs of the block named, made by hand at each c
 - **First frame of the search deck.** The trim search read V(511) from the first frame after the operating point, which at tt came out 1.6 mV (0.9 LSB) under the same conversion one frame later. The search then settled on a trim whose held mid-code step was 0.27 LSB against 1.10 LSB for its own node. The search deck now converts a code-0 frame first, as the logic does after every trim change.
 - **Trapezoidal ringing.** With ngspice's default trapezoidal integration, three identical conversions of 511 at ff_hot differed by up to 1.8 mV, because the steps at the driver's one-shot edges ring. The trim search, which resolves 0.1 mV of second difference, was steered by that noise. Every bench now runs with gear integration, which repeats identical frames to within 2 uV.
 - **Bank short at the passive crossing.** With ss devices, res and cap low and -40 C, the search ran the bank to 4095 and the mid-code step stayed at 6.1 LSB (crossings run, schematic), so the node needed about 0.7% more capacitance than the bank's top. The fixed MIM went from 40.5 to 41.7 um square (about 0.2 pF more). The search now picks 3937 there and 83 with ff devices, res and cap high at 85 C, both inside the bank.
+- **Power bench in a clean clone.** The power deck includes the logic's gate netlist, which make never built, so the row had no value. `make all` now builds it from the RTL.
+- **Power run time.** A 1 ns maximum step and the 16 MHz clk_cal edges kept a five-frame run going past 18 CPU-minutes. The deck now steps at 100 ns at most and holds clk_cal low, which leaves out only the closed clock gate's input pin. A looser trtol made the transistor-level logic run 14-period frames, so trtol stays at its default and the deck checks that each measured frame is 16 periods.
+- **Start-up that stops early.** A start-up run that stopped before its end could read as settled. It now counts the whole window, as a dead output does.
