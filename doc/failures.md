@@ -20,3 +20,4 @@ Figures here come from schematic runs of the block named, made by hand at each c
 - **Power bench in a clean clone.** The power deck includes the logic's gate netlist, which make never built, so the row had no value. `make all` now builds it from the RTL.
 - **Power run time.** A 1 ns maximum step and the 16 MHz clk_cal edges kept a five-frame run going past 18 CPU-minutes. The deck now steps at 100 ns at most and holds clk_cal low, which leaves out only the closed clock gate's input pin. A looser trtol made the transistor-level logic run 14-period frames, so trtol stays at its default and the deck checks that each measured frame is 16 periods.
 - **Start-up that stops early.** A start-up run that stopped before its end could read as settled. It now counts the whole window, as a dead output does.
+- **Held level after a code-0 frame.** The function bench's first conversion of 511 after a trim change held 0.48 LSB under the next one at ff_hot. The node itself differed by only 0.12 mV between the two frames (whole circuit, schematic, node saved by hand), so the difference is the output chain's history after a rise from 0 V, the same mechanism as the chain_history row.
