@@ -15,7 +15,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - Complementary pair hand-over inside the chain's range gives offset steps and unbootstrapped node capacitance
      - A
      - Native NMOS pair alone covers 0.2 V to VDD - 0.3 V
-     - chain bench at every corner and over 10 mismatch samples (not yet run at every corner)
+     - chain bench at every corner and over 10 mismatch samples
    * - R2
      - Discharges far from the target outlast the timeout; the count overflows 12 bits
      - A
@@ -25,7 +25,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - Sampling switch dead band at ss_cold and leakage at ff_hot
      - A
      - lvt T-switch with half-size dummies, middle node driven from vout in hold
-     - droop bench (not written yet)
+     - chain bench at ss_cold; droop bench at 85 C with the next conversion running behind the held level
    * - R4
      - The model's INL must include the output chain
      - A
@@ -34,13 +34,13 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
    * - R5
      - Driver leakage into the held node
      - B
-     - Ron under 2 kohm with an hvt stacked off path (37 pA at ff and 85 C, schematic driver run by hand)
-     - function_corners at ff_hot (not yet run)
+     - Ron under 2 kohm with an hvt stacked off path (24 pA at ff_hot, driver bench through signoff sim, schematic)
+     - driver_leakage row of the driver bench at every corner; function_corners at ff_hot
    * - R6
      - Trim range misses the poly-width shift
      - A
      - Resistor 1.41 um wide, bank 3.6 to 7.1 pF at radix 1.9
-     - function bench at the crossings (not yet run)
+     - function bench at the passive crossings (make crossings, doc/crossings.md)
    * - R7
      - A stuck comparator or stopped clk_cal passes unflagged
      - B
@@ -55,12 +55,12 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - Split rails open the sampling switch
      - B
      - Every gate that drives an analog node runs from VDDA
-     - droop run with VDDD 50 mV low (not yet run)
+     - droop bench with VDDD 50 mV under VDDA at ss_cold and ff_hot (make crossings, doc/crossings.md)
    * - R10
      - A full transistor search does not fit in CI
      - A
      - Search on the analog blocks with the analog second difference, logic run once at the chosen code
-     - function bench run time (schematic, by hand at tt: about 4.6 CPU-min search and 4.5 CPU-min whole circuit); the CI log has not printed it yet
+     - the CI log prints every bench run's time after each signoff run (scripts/bench_times.py)
    * - R11
      - Model RC must be within 355 ppm
      - A
@@ -70,7 +70,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - First follower settling and phase margin
      - B
      - 5 uA first follower, 1.8 us tracking window
-     - stability bench; whole-circuit run shows slow settling, still open
+     - superseded by R15 and R20 to R23
    * - R13
      - Comparator noise against the calibration signal
      - B

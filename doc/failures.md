@@ -1,6 +1,6 @@
 # Design failures
 
-Figures here come from schematic runs of the block named, made by hand at each corner outside signoff.
+Every figure here is from the schematic. The first three entries come from block runs made by hand outside signoff, the rest from `signoff sim` of the bench named, or from that bench's deck run by hand where the entry says so.
 
 - **T_del from kit delay cells.** A chain of sky130_fd_sc_hd delay cells gave only 0.26 to 0.36 ns a cell, so 14 ns or more would need dozens of cells. The pull-low is now an RC one-shot of res_high_po and MIM between two kit inverters: 17.8 ns at tt, 22.2 ns at ss_cold and 17.9 ns at ff_hot.
 - **Driver off leakage.** A stack of regular pfet_01v8 leaked 2.8 nA into the held node at ff and 85 C. An hvt stack of two leaks 37 pA there.
