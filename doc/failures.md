@@ -1,11 +1,11 @@
 # Design failures
 
-Every figure here is from the schematic. The first three entries come from block runs made by hand outside signoff, the rest from `signoff sim` of the bench named, or from that bench's deck run by hand where the entry says so.
+Every figure here is from the schematic. The first four entries come from block runs made by hand outside signoff, the rest from `signoff sim` of the bench named, or from that bench's deck run by hand where the entry says so.
 
 - **T_del from kit delay cells.** A chain of sky130_fd_sc_hd delay cells gave only 0.26 to 0.36 ns a cell, so 14 ns or more would need dozens of cells. The pull-low is now an RC one-shot of res_high_po and MIM between two kit inverters: 17.8 ns at tt, 22.2 ns at ss_cold and 17.9 ns at ff_hot.
 - **Driver off leakage.** A stack of regular pfet_01v8 leaked 2.8 nA into the held node at ff and 85 C. An hvt stack of two leaks 37 pA there.
 - **Transient accuracy.** Without a maximum step, a three-frame run of the core was 1.9 mV off. A 10 ns maximum step stays within 20 uV of a 0.5 ns one.
-- **First follower settling.** In the whole circuit the first follower slews at about 0.3 V/us in both directions with its real load, so a full-scale step just before release is not followed within the 1.8 us tracking window (code 512 after a clear: 0.70 V held against 0.87 V on the node, schematic run of the analog blocks at tt). Open: the follower's slew current must rise.
+- **First follower settling.** In the whole circuit the first follower slews at about 0.3 V/us in both directions with its real load, so a full-scale step just before release is not followed within the 1.8 us tracking window (code 512 after a clear: 0.70 V held against 0.87 V on the node, schematic run of the analog blocks at tt). Both followers were redesigned, each for its own load (entries below).
 - **Function bench under signoff.** The command bench never passed the kit's standard cells to its decks, so every run stopped at `unknown subckt ... sky130_fd_sc_hd__buf_1` and the function rows had no value. The bench now adds every kit cell that its decks and the signoff netlist use.
 - **T_del short at ff_hot.** The driver bench, with the kit buffers on rel, gave 13.6 ns at ff_hot, under the 14 ns that the resistor's distributed settling needs. The one-shot resistor went from 105 um to 113 um: 14.5 ns at ff_hot, 19.1 ns at tt and 29.6 ns at ss_cold (driver bench through signoff sim, schematic).
 - **Folding sources in triode.** The first cut's folding PMOS sources ran at 1/8 of the reference's density and sat in triode at 0.16 V, which halved the follower's gain-bandwidth. The current sources now run at the reference's density (4/8 a unit) with l = 4 on the folding pair.
