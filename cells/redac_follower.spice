@@ -4,23 +4,26 @@
 * rated_load=0 sizes the cell for the sampling switch and 1 pF hold capacitor, rated_load=1 for the
 * 5 pF rated load. Currents count units of 0.25 uA at tt, each a PMOS or NMOS 4/8 at the reference's
 * density, so every current source saturates in about 0.15 V.
-* first follower: 0.5 uA tail over 0.2 pF for 2 V/us; 3.25 uA output stage so a rising step on
-* 1.2 pF slews no slower than the first stage and settles in 1.2 us at ss_cold
-* second follower: 0.375 uA tail over 0.25 pF for 1.5 V/us, degenerated to keep the crossover on
-* 5 pF near 2 MHz; the output sink is small so its gate leaves the Miller zero's pole high
+* first follower: 0.5 uA tail over 0.26 pF; the class-AB output idles near 1.7 uA and drives the
+* hold capacitor hard in both directions
+* second follower: 0.375 uA tail over 0.27 pF for 1.4 V/us, degenerated to keep the crossover on
+* 5 pF near 1 MHz; the output idles near 1 uA, and either output device can take several uA
 .param pair_w={rated_load ? 4 : 8}
-.param degen_l={rated_load ? 95 : 20}
+.param degen_l={rated_load ? 300 : 20}
 .param tail_n={rated_load ? 1.5 : 2}
 .param fold_n={rated_load ? 2 : 3}
-.param out_n={rated_load ? 6.5 : 13}
 .param mirror_l={rated_load ? 4 : 2}
-.param sink_w={rated_load ? 3 : 5.5}
+.param op_w={rated_load ? 3 : 6}
+.param sink_w={rated_load ? 2.25 : 5.5}
 .param sink_l={rated_load ? 1 : 2}
-.param cc_side={rated_load ? 11.2 : 10}
-.param rz_l={rated_load ? 600 : 150}
+.param spd_w={rated_load ? 0.42 : 0.42}
+.param snd_w={rated_load ? 0.42 : 0.42}
+.param cc_side={rated_load ? 8 : 9}
+.param ccp_side={rated_load ? 8.5 : 7}
+.param rz_l={rated_load ? 1100 : 200}
+.param rzp_l={rated_load ? 1300 : 300}
 .param tail_w={4*tail_n}
 .param fold_w={2*fold_n}
-.param out_w={4*out_n}
 
 * BIAS
 * 1 uA reference in four 4/8 fingers
@@ -36,8 +39,8 @@ Xbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 * first follower's floor lowest, 4 um halves the overlap on the hold node
 X1a fa inp sa VSS sky130_fd_pr__nfet_03v3_nvt w={pair_w} l=0.9 ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58}
 X1b fb inn sb VSS sky130_fd_pr__nfet_03v3_nvt w={pair_w} l=0.9 ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58}
-* degeneration lowers the crossover without lowering the slew rate; 95 kohm takes a third off gm,
-* about 20 mV at the bottom of the range
+* degeneration lowers the crossover without lowering the slew rate; 300 kohm takes about 60% off
+* gm for 85 mV at the bottom of the range
 Xra sa tail VSS sky130_fd_pr__res_high_po w=0.35 l={degen_l}
 Xrb sb tail VSS sky130_fd_pr__res_high_po w=0.35 l={degen_l}
 Xt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w={tail_w} l=8 ad={0.29*tail_w} as={0.29*tail_w} pd={2*tail_w+0.58} ps={2*tail_w+0.58}
@@ -48,31 +51,59 @@ Xpa fa vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=4 ad={0.29*fold_w}
 Xpb fb vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=4 ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
 * 1/2 leaves the folding sources 0.14 to 0.2 V and the native pair at least 0.17 V at the top of
 * the range; a wide cascode starves the pair at ff_hot, a long one puts a pole on the folding node
-Xca o1 ibias fa VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* o1p sits a PMOS gate drop under VDDA, so the output PMOS must not be too wide or this cascode
+* loses its drain voltage at ff_hot
+Xca o1p ibias fa VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcb dm ibias fb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 4 um long in the second follower for loop gain with its short output sink
-Xna o1 dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xna o1n dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnb dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOW-RANGE PMOS PAIR
 * steering device 20 times the pair's W/L keeps the pair off above 0.2 V at every corner
 Xpt ptail vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsteer VSS VSS ptail VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X2a o1 inp ptail VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+X2a o1n inp ptail VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 X2b dm inn ptail VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* OUTPUT STAGE
-Xo out o1 VSS VSS sky130_fd_pr__nfet_01v8 w={sink_w} l={sink_l} ad={0.29*sink_w} as={0.29*sink_w} pd={2*sink_w+0.58} ps={2*sink_w+0.58}
-Xop out vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={out_w} l=8 ad={0.29*out_w} as={0.29*out_w} pd={2*out_w+0.58} ps={2*out_w+0.58}
+* CLASS-AB OUTPUT STAGE
+* The floating pair carries the mirror branch between the two output gates. Its gates sit two
+* diode drops from each rail, so the output devices idle at a current set by the stacks and
+* either one can be driven far past it.
+* lvt 3/2 and 6/2 at 2 um: under 0.35 V of o1p's drop at ff_hot would take the cascode out of
+* saturation, and a short L keeps the gate's pole clear of the crossover
+Xop out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={op_w} l=2 ad={0.29*op_w} as={0.29*op_w} pd={2*op_w+0.58} ps={2*op_w+0.58}
+* 2.25/1 and 5.5/2: small gates on o1n, idle current about 5 and 13 times the stack's density
+Xo out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={sink_w} l={sink_l} ad={0.29*sink_w} as={0.29*sink_w} pd={2*sink_w+0.58} ps={2*sink_w+0.58}
+* 1.25/1: near the stack's density at half the branch current
+Xfp o1n vfp o1p VDDA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+Xfn o1p vfn o1n VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+
+* PMOS STACK
+* 0.125 uA; each diode has its output or floating device's L
+Xsp1 sp1 sp1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={spd_w} l=2 ad={0.29*spd_w} as={0.29*spd_w} pd={2*spd_w+0.58} ps={2*spd_w+0.58}
+Xsp2 vfp vfp sp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xspi vfp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NMOS STACK
+Xsni vfn vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsn2 vfn vfn sn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsn1 sn1 sn1 VSS VSS sky130_fd_pr__nfet_01v8 w={snd_w} l={sink_l} ad={0.29*snd_w} as={0.29*snd_w} pd={2*snd_w+0.58} ps={2*snd_w+0.58}
 
 * COMPENSATION
-* 0.2 pF and 0.25 pF; the zero resistor (150 and 600 kohm) sits near the output pole with the own
-* load. Narrow poly keeps the resistor's capacitance off the compensation node.
+* Each output gate has its own Miller capacitor and zero resistor, because the floating pair is
+* too weak a path to hold the other gate near the crossover. The first follower takes 160 and
+* 100 fF with 200 and 300 kohm, the second 130 and 145 fF with 1.1 and 1.3 Mohm. The second's
+* zeros trade phase margin at ss, cold, low R and C against the settling tail at ff, cold, high
+* R and C, which sets the held level's history. Narrow poly keeps the resistor's capacitance off the gate nodes.
 Xrz out zc VSS sky130_fd_pr__res_high_po w=0.35 l={rz_l}
-Xcc zc o1 sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
+Xcc zc o1n sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
+Xrzp out zcp VSS sky130_fd_pr__res_high_po w=0.35 l={rzp_l}
+Xccp zcp o1p sky130_fd_pr__cap_mim_m3_1 w={ccp_side} l={ccp_side}
 
 * WIRE ESTIMATES
-Cwo1 o1 VSS 3f
+Cwo1p o1p VSS 3f
+Cwo1n o1n VSS 3f
 Cwout out VSS 5f
 Cwfold fa VSS 2f
 Cwfoldb fb VSS 2f
