@@ -21,3 +21,6 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Power run time.** A 1 ns maximum step and the 16 MHz clk_cal edges kept a five-frame run going past 18 CPU-minutes. The deck now steps at 100 ns at most and holds clk_cal low, which leaves out only the closed clock gate's input pin. A looser trtol made the transistor-level logic run 14-period frames, so trtol stays at its default and the deck checks that each measured frame is 16 periods.
 - **Start-up that stops early.** A start-up run that stopped before its end could read as settled. It now counts the whole window, as a dead output does.
 - **Held level after a code-0 frame.** The function bench's first conversion of 511 after a trim change held 0.48 LSB under the next one at ff_hot. The node itself differed by only 0.12 mV between the two frames (whole circuit, schematic, node saved by hand), so the difference is the output chain's history after a rise from 0 V, the same mechanism as the chain_history row.
+- **History at the crossings.** At ff, 85 C and 1.62 V the second follower's class-A pull-up slewed only 0.2 to 0.3 V/us on 5 pF, and one code held after a full-scale rise sat 0.40 LSB away from the same code held after a small step (chain bench at the crossing). Both followers now have a class-AB output, a floating pair between the two output gates with a Miller capacitor and zero on each gate. The same figure is now 0.0025 LSB there and at most 0.18 LSB at every crossing.
+- **Class-AB compensation.** With one Miller capacitor on the NMOS output gate only, the floating pair could not carry the PMOS gate and the second follower had 28 to 43 degrees on 5 pF. Each output gate now has its own capacitor and zero.
+- **Class-AB output offset.** A 7.2/1 lvt output PMOS put its gate too near the cascode source and gave a 30 mV chain offset at ff_hot. The output PMOS devices are now 3/2 and 6/2, for 2 to 5 mV.
