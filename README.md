@@ -40,9 +40,9 @@ The model rows, the logic bench and reset rows and the flow rows are not measure
 Each block's shortest bench was also run once at six crossings of the process, supply, temperature and passive ranges (`make crossings`). All 94 figures were met on the schematic, and doc/crossings.md lists them.
 
 Known weaknesses, all on the pending list:
-- The class-AB followers have 64.6 and 58.0 dB of loop gain at ff_hot, under the 70 dB that the follower budget asks.
-- At ff_hot the held output moved 3 mV while the next conversion took the node within 10 mV of VDDA, though the hold capacitor itself stayed steady. The cause is not found yet.
-- The comparator's integrated input noise is 1.1 to 2.4 mV rms (comparator bench, 1 kHz to 1 GHz), well above the 200 uV that the calibration's wrong-sign estimate assumed.
+- The class-AB followers have 64.6 and 58.0 dB of loop gain at ff_hot (stability bench in the run above), under the 70 dB that the follower budget asks.
+- At ff_hot the held output was seen to move by more than an LSB while the next conversion took the node close to VDDA, though the hold capacitor itself stayed steady (a run by hand, figures in signoff/pending). The cause is not found yet, and no row reads vout across the whole hold.
+- The comparator's integrated input noise from its own bench (not part of the run above) is several times the 200 uV that the calibration's wrong-sign estimate assumed, so the model must take it from .noise.
 - res_high_po drifts about 500 ppm/C, so the mid-code step moves about 0.35 LSB per degree after a calibration.
 
 ## Benches
