@@ -24,3 +24,6 @@ Every figure here is from the schematic. The first four entries come from block 
 - **History at the crossings.** At ff, 85 C and 1.62 V the second follower's class-A pull-up slewed only 0.2 to 0.3 V/us on 5 pF, and one code held after a full-scale rise sat 0.40 LSB away from the same code held after a small step (chain bench at the crossing). Both followers now have a class-AB output, a floating pair between the two output gates with a Miller capacitor and zero on each gate. The same figure is now 0.0025 LSB there and at most 0.18 LSB at every crossing.
 - **Class-AB compensation.** With one Miller capacitor on the NMOS output gate only, the floating pair could not carry the PMOS gate and the second follower had 28 to 43 degrees on 5 pF. Each output gate now has its own capacitor and zero.
 - **Class-AB output offset.** A 7.2/1 lvt output PMOS put its gate too near the cascode source and gave a 30 mV chain offset at ff_hot. The output PMOS devices are now 3/2 and 6/2, for 2 to 5 mV.
+- **Calibration-sign detuning stalled.** The first cut's secant on the bit period stopped at +0.27 LSB at ss_cold because trapezoidal steps made the node's error jump by up to 0.4 mV between neighbouring bit periods, and the deck then printed that a discharge missed its window, which it had not. The bench now brackets the detuning, runs with gear at reltol 1e-5, and reports a failed detuning as such.
+- **Node read after the sink started.** Times passed through ngspice's control language keep six digits, so a node read at the sink start at ff_hot landed after the sink's charge-sharing step and reported +0.64 LSB of error. The calsign bench reads the node 10 ns before each sink start.
+- **Comparator trip too shallow.** With the class-AB followers the calsign bench put the trip 24.4 mV under V(512) at ss_cold, under the 25 mV floor. The comparator's input PMOS went from L = 0.38 um to 0.45 um: 45 to 98 mV under V(512) at the three corners (calsign bench through signoff sim).
