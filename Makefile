@@ -3,6 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all sim test pytest crossings
 

@@ -1,6 +1,6 @@
 Output chain: 16 held levels through the first follower, sampling switch, hold capacitor and second follower
 .include ../cells/redac_follower.spice
-.include ../cells/redac_sample.spice
+.include ../cells/redac_core.spice
 .include ../cells/redac_bias.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
@@ -51,9 +51,8 @@ Vlevel lev 0 pwl(
 + {220u} {high - pitch} {220u + edge} {high})
 
 * RC NODE
-* 180 kohm and 5 pF, the source impedance of the DAC node
+* a level source through 180 kohm into the core's node, the source impedance of the DAC node
 Xrsrc lev node 0 sky130_fd_pr__res_high_po w=1.41 l=780
-Xcnode node 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * SAMPLING CONTROL
 * tracks from the start of period 13 to the falling clk_bit edge in period 15
@@ -62,7 +61,9 @@ Xbuf sctl 0 0 vddas vddas samp sky130_fd_sc_hd__buf_2
 
 * CHAIN
 Xf1 vdda1 0 ibias1 node buf buf redac_follower
-Xs vddas 0 samp buf hold vout redac_sample
+* the drawn core: its own RC network and bank load the node, the driver released (bit low,
+* rel high) and the bank's largest bit on, near the trim the search picks
+Xcore vddas 0 0 vddas samp 0 0 0 0 0 0 0 0 0 0 0 vddas node buf hold vout redac_core
 Xf2 vdda2 0 ibias2 hold vout vout redac_follower rated_load=1
 * 50 x 50 MIM: the rated 5 pF load
 Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50

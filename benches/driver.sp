@@ -1,4 +1,5 @@
 Driver: T_del pull-low at release into the RC network, and off leakage into the held node
+.include ../cells/redac_core.spice
 .param vdd=1.8
 .param edge=0.5n
 .param release=2u
@@ -17,23 +18,24 @@ Rrel rel_src rel_in 1k
 Xrel rel_in 0 0 VDDA VDDA rel sky130_fd_sc_hd__buf_2
 
 * DRIVER ON THE RC NETWORK
-* driven high for 1.9 us, then released; the bank is left out, the fixed capacitor loads the node
-Xdrv VDDA 0 bit rel drive redac_driver
-Xrc drive node 0 redac_rc
+* the drawn core, driven high for 1.9 us, then released; the bank is off, so the fixed capacitor
+* loads the node; the sampling switch tracks a grounded input
+Xcore VDDA 0 bit rel VDDA 0 0 0 0 0 0 0 0 0 0 0 0 node 0 hold 0 redac_core
 
 * OFF LEAKAGE
-* released drivers with their output forced low and high, bit low as in hold
+* released drivers with the node forced low and high, bit low as in hold; the current through the
+* RC network's 180 kohm drops under 10 uV, and nothing else in the core carries DC into the node
 Vhigh hold_src 0 {vdd}
 Rhold hold_src hold_in 1k
 Xhold hold_in 0 0 VDDA VDDA relh sky130_fd_sc_hd__buf_2
-Xlow VDDA 0 0 relh outl redac_driver
-Xhigh VDDA 0 0 relh outh redac_driver
+Xlow VDDA 0 0 relh VDDA 0 0 0 0 0 0 0 0 0 0 0 0 outl 0 holdl 0 redac_core
+Xhigh VDDA 0 0 relh VDDA 0 0 0 0 0 0 0 0 0 0 0 0 outh 0 holdh 0 redac_core
 Vlow outl 0 0.2
 Vtop outh 0 {vdd - 0.3}
 
 .control
 set num_threads=1
-save v(rel) v(xdrv.ng) v(xdrv.pg) v(drive) i(vlow) i(vtop)
+save v(rel) v(xcore.xdriver.ng) v(node) i(vlow) i(vtop)
 tran 0.1n 2.2u
 
 * A failed measure keeps its last value, so each one is preset to a value no run can give.
@@ -43,7 +45,7 @@ let nfall = missing
 let leak_low = missing
 let leak_high = missing
 meas tran rise when v(rel)=$&half rise=1
-meas tran nfall when v(xdrv.ng)=$&half fall=1 from=1.9u
+meas tran nfall when v(xcore.xdriver.ng)=$&half fall=1 from=1.9u
 meas tran leak_low avg i(vlow) from=2.1u to=2.2u
 meas tran leak_high avg i(vtop) from=2.1u to=2.2u
 if rise = missing | nfall = missing | leak_low = missing | leak_high = missing

@@ -1,6 +1,6 @@
 Hold droop: a held 1.3 V over 10 us while the next conversion runs to 0 and to full scale
 .include ../cells/redac_follower.spice
-.include ../cells/redac_sample.spice
+.include ../cells/redac_core.spice
 .include ../cells/redac_bias.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
@@ -28,7 +28,6 @@ Vlevel lev 0 pwl(
 + {30u} {held} {30u + edge} 0
 + {31.875u} 0 {31.875u + edge} {vdd})
 Xrsrc lev node 0 sky130_fd_pr__res_high_po w=1.41 l=780
-Xcnode node 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * SAMPLING CONTROL
 * tracks all of frame 0 and periods 13 to 15 of frame 2, opening on the falling clk_bit edge in
@@ -44,7 +43,9 @@ Xbuf samp_logic 0 0 VDDA VDDA samp sky130_fd_sc_hd__buf_2
 
 * CHAIN
 Xf1 VDDA 0 ibias1 node buf buf redac_follower
-Xs VDDA 0 samp buf hold vout redac_sample
+* the drawn core: its own RC network and bank load the node, the driver released (bit low,
+* rel high) and the bank's largest bit on, near the trim the search picks
+Xcore VDDA 0 0 VDDA samp 0 0 0 0 0 0 0 0 0 0 0 VDDA node buf hold vout redac_core
 Xf2 VDDA 0 ibias2 hold vout vout redac_follower rated_load=1
 * 50 x 50 MIM: the rated 5 pF load
 Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50

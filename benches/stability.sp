@@ -1,6 +1,6 @@
 Follower stability: loop gain of both followers with their real loads, across the input range, in track and hold
 .include ../cells/redac_follower.spice
-.include ../cells/redac_sample.spice
+.include ../cells/redac_core.spice
 .include ../cells/redac_bias.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
@@ -16,10 +16,9 @@ Vdda VDDA 0 {vdd}
 Xbias VDDA 0 ibias1 ibias2 VDDA redac_bias
 
 * INPUT
-* level source through the RC node's 180 kohm and 5 pF
+* level source through 180 kohm into the core's node, the source impedance of the DAC node
 Vlevel lev 0 {level}
 Xrsrc lev node 0 sky130_fd_pr__res_high_po w=1.41 l=780
-Xcnode node 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * SAMPLING CONTROL
 * the chip's own buffer, held high (track) or low (hold)
@@ -31,7 +30,9 @@ Xbuf sctl 0 0 VDDA VDDA samp sky130_fd_sc_hd__buf_2
 * series injection exact, and the DC loop stays closed
 Xf1 VDDA 0 ibias1 node inn1 buf redac_follower
 Vinj1 buf inn1 dc 0 ac 0
-Xs VDDA 0 samp buf hold vout redac_sample
+* the drawn core: its own RC network and bank load the node, the driver released (bit low,
+* rel high) and the bank's largest bit on, near the trim the search picks
+Xcore VDDA 0 0 VDDA samp 0 0 0 0 0 0 0 0 0 0 0 VDDA node buf hold vout redac_core
 Xf2 VDDA 0 ibias2 hold inn2 vout redac_follower rated_load=1
 Vinj2 vout inn2 dc 0 ac 0
 * 50 x 50 MIM: the rated 5 pF load

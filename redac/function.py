@@ -33,6 +33,16 @@ def kit_cells(netlist, text, library=KIT_CELLS):
     return "\n".join(found)
 
 
+def without_defined(body, netlist):
+    """The deck body less every subcircuit that the signoff netlist defines, such as a drawn block's extraction."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+
+    def keep(block):
+        return "" if block[1].lower() in defined else block[0]
+
+    return re.sub(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*", keep, body)
+
+
 def hierarchy(*names):
     """The levels above the leaves, without their .include lines, so the leaves come from the given netlist."""
     text = "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
@@ -194,6 +204,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     def simulate(body, name, wanted):
+        body = without_defined(body, netlist)
         return ngspice.values(ngspice.run(body + "\n" + kit_cells(netlist, body), folder, name, header, netlist),
                               wanted)
 
@@ -212,7 +223,7 @@ def main():
     print(f"node at trim {trim}: " + ", ".join(f"V({code}) = {level:.6f} V" for code, level in zip(SEARCH_CODES, node[trim])))
 
     codes = (511, 512) + CHAIN_CODES
-    body = top_deck(trim, vdd, codes)
+    body = without_defined(top_deck(trim, vdd, codes), netlist)
     ngspice.run(body + "\n" + kit_cells(netlist, body), folder, "top", header, netlist)
     table = ngspice.read_table(Path(folder) / "top.txt", 15)
     held = read_frames(table, vdd)

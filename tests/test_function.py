@@ -124,3 +124,17 @@ def test_kit_cells_missing_library_fails(tmp_path):
     netlist.write_text("")
     with pytest.raises(OSError):
         function.kit_cells(netlist, "X1 a b sky130_fd_sc_hd__buf_1", tmp_path / "nokit.spice")
+
+
+def test_without_defined_drops_what_the_netlist_defines(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt redac_core a b\nR1 a b 1\n.ends redac_core\n")
+    body = ".subckt redac_core a b\nXleaf a b leaf\n.ends redac_core\n.subckt redac_top a\nXcore a 0 redac_core\n.ends\nV1 a 0 1\n"
+    kept = function.without_defined(body, netlist)
+    assert "Xleaf" not in kept
+    assert "Xcore a 0 redac_core" in kept and "V1 a 0 1" in kept
+
+
+def test_without_defined_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        function.without_defined("V1 a 0 1", tmp_path / "none.spice")
