@@ -28,6 +28,7 @@ proc draw_redac_rc {} {
     load redac_rc
     select top cell
     erase *
+    set saved_snap [snap]
     snap internal
 
     # RESISTOR
@@ -104,8 +105,7 @@ proc draw_redac_rc {} {
     erase metal2
 
     # NODE
-    set nx [expr {$x0 + 8 * $pitch}]
-    set ny [expr {($bot1 + $bot2) / 2}]
+    # stack on the lower head of segment 8 (x 17.97), then east on met4
     redac_rc_rect metal2 17.45 1.51 18.46 2.31
     redac_rc_rect via1 18.1 1.78 18.36 2.04
     redac_rc_rect metal3 17.45 1.51 18.75 2.31
@@ -125,5 +125,6 @@ proc draw_redac_rc {} {
     redac_rc_pin VSS met2 8.0 0 10.0 1.0 3
 
     select top cell
+    snap $saved_snap
     save redac_rc
 }
