@@ -176,12 +176,12 @@ proc draw_redac_trim {} {
         set ytap [expr {$ydiff + 1.55}]
         rect psd 0.3 [expr {$ytap - 0.2}] [expr {$width - 0.3}] [expr {$ytap + 0.2}]
         rect li 0.3 [expr {$ytap - 0.2}] [expr {$width - 0.3}] [expr {$ytap + 0.2}]
-        set xs_lines {}
+        set line_xs {}
         for {set bit 0} {$bit < 12} {incr bit} {
-            lappend xs_lines [lindex $lines($bit) 0]
+            lappend line_xs [lindex $lines($bit) 0]
         }
         set previous 0.3
-        foreach lx [concat $xs_lines [expr {$width - 0.3}]] {
+        foreach lx [concat $line_xs [expr {$width - 0.3}]] {
             if {$lx - $previous > 1.0} {
                 tap [expr {($lx + $previous) / 2.0}] $ytap
             }
@@ -243,8 +243,8 @@ proc draw_redac_trim {} {
         }
         set index 0
         foreach port {VSS node t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11} {
-            lassign $::pin(redac_trim/$port) layer x1 y1 x2 y2
-            box ${x1}um ${y1}um ${x2}um ${y2}um
+            lassign $::pin(redac_trim/$port) layer left bottom right top
+            box ${left}um ${bottom}um ${right}um ${top}um
             label $port c $layer
             port make [incr index]
         }
