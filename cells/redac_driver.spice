@@ -7,7 +7,7 @@
 * 54 kohm with 0.4 pF gives about 19 ns at tt and 14.5 ns at ff_hot, four times the
 * resistor's distributed settling at every corner
 Xrelb rel VSS VSS VDDA VDDA relb sky130_fd_sc_hd__inv_1
-XRd relb tdel VSS sky130_fd_pr__res_high_po w=0.69 l=113
+XRd relb tdel VSS sky130_fd_pr__res_high_po_0p69 l=113
 XCd tdel VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 Xreld tdel VSS VSS VDDA VDDA reld sky130_fd_sc_hd__inv_1
 
@@ -24,11 +24,11 @@ Cwire_ng ng VSS 5f
 * OUTPUT STAGE
 * stacks of two: the off stack leaks under 0.1 nA into the held node at ff 85 C
 * hvt PMOS 2 x 48 um: 160 ohm at tt, within about 60 ohm of the NMOS at every corner
-XP1 VDDA pg p1 VDDA sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-XP2 p1 pg out VDDA sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XP1 VDDA pg p1 VDDA sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=8 ad=9.66 as=7.92 pd=63.22 ps=50.64
+XP2 p1 pg out VDDA sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=8 ad=9.66 as=7.92 pd=63.22 ps=50.64
 * NMOS 2 x 10 um: 150 ohm at tt, nearly flat over corners
-XN1 out ng n1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XN2 n1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XN1 out ng n1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24
+XN2 n1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24
 * wire estimate: output to the resistor head
 Cwire_out out VSS 10f
 
