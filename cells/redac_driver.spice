@@ -17,9 +17,6 @@ Xmuxp bit VSS rel VSS VSS VDDA VDDA pgi sky130_fd_sc_hd__mux2i_1
 Xmuxn bit reld rel VSS VSS VDDA VDDA ngi sky130_fd_sc_hd__mux2i_1
 Xbufp pgi VSS VSS VDDA VDDA pg sky130_fd_sc_hd__buf_4
 Xbufn ngi VSS VSS VDDA VDDA ng sky130_fd_sc_hd__buf_2
-* wire estimate: gate routes
-Cwire_pg pg VSS 5f
-Cwire_ng ng VSS 5f
 
 * OUTPUT STAGE
 * stacks of two: the off stack leaks under 0.1 nA into the held node at ff 85 C
@@ -29,7 +26,5 @@ XP2 p1 pg out VDDA sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=8 ad=9.66 as=7.92 
 * NMOS 2 x 10 um: 150 ohm at tt, nearly flat over corners
 XN1 out ng n1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24
 XN2 n1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24
-* wire estimate: output to the resistor head
-Cwire_out out VSS 10f
 
 .ends redac_driver

@@ -25,13 +25,4 @@ XC2 node VSS sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
 XC3 node VSS sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
 XC4 node VSS sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
 
-* WIRING
-* wire estimate: node route to the bank, followers, sink and comparator
-Cwire_node node VSS 40f
-* wire estimate: resistor jumpers between segments
-Cwire_n1 n1 VSS 2f
-Cwire_n3 n3 VSS 2f
-Cwire_n5 n5 VSS 2f
-Cwire_n7 n7 VSS 2f
-
 .ends redac_rc

@@ -29,10 +29,4 @@ Xmp vout sd mid VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.12
 * 22.4 x 22.4: 1 pF
 Xch hold VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* WIRE ESTIMATES
-Cwmid mid VSS 2f
-Cwhold hold VSS 5f
-Cwgate sb VSS 2f
-Cwgated sd VSS 2f
-
 .ends redac_sample

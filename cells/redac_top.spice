@@ -13,6 +13,10 @@ Xsecond VDDA VSS ib_second hold vout vout redac_follower rated_load=1
 Xsink VDDA VSS sink_en ib_sink node redac_sink
 Xcomparator VDDA VSS comp_pwr node comp_q redac_comparator
 Xbias VDDA VSS ib_first ib_second ib_sink redac_bias
+* wire estimates: the routes between the drawn core and the blocks not drawn yet
+Cwire_node node VSS 30f
+Cwire_buf buf VSS 10f
+Cwire_hold hold VSS 5f
 .ends redac_analog
 
 .subckt redac_top VDDA VDDD VSS clk_bit clk_cal rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

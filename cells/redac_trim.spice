@@ -10,66 +10,53 @@ XC0b m0 b0 sky130_fd_pr__cap_mim_m3_1 w=1.033 l=1.033
 XK0 m0 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum width: the smaller weights settle in well under 1 ns
 XS0 b0 t0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire estimate: bottom plate to the shield, 3% of the plate, 0.2 fF at least
-Cbp0 b0 VSS 0.20f
 
 * BIT 1
 XC1a node m1 sky130_fd_pr__cap_mim_m3_1 w=1.481 l=1.481
 XC1b m1 b1 sky130_fd_pr__cap_mim_m3_1 w=1.481 l=1.481
 XK1 m1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1 b1 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cbp1 b1 VSS 0.20f
 
 * BIT 2
 XC2 node b2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 XS2 b2 t2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cbp2 b2 VSS 0.20f
 
 * BIT 3
 XC3 node b3 sky130_fd_pr__cap_mim_m3_1 w=2.041 l=2.041
 XS3 b3 t3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cbp3 b3 VSS 0.29f
 
 * BIT 4
 XC4 node b4 sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87
 XS4 b4 t4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cbp4 b4 VSS 0.55f
 
 * BIT 5
 XC5 node b5 sky130_fd_pr__cap_mim_m3_1 w=4.013 l=4.013
 XS5 b5 t5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cbp5 b5 VSS 1.04f
 
 * BIT 6
 XC6 node b6 sky130_fd_pr__cap_mim_m3_1 w=5.589 l=5.589
 XS6 b6 t6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cbp6 b6 VSS 1.98f
 
 * BIT 7
 XC7 node b7 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 XS7 b7 t7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cbp7 b7 VSS 3.75f
 
 * BIT 8
 XC8 node b8 sky130_fd_pr__cap_mim_m3_1 w=10.753 l=10.753
 XS8 b8 t8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cbp8 b8 VSS 7.13f
 
 * BIT 9
 XC9 node b9 sky130_fd_pr__cap_mim_m3_1 w=14.879 l=14.879
 XS9 b9 t9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cbp9 b9 VSS 13.55f
 
 * BIT 10
 XC10 node b10 sky130_fd_pr__cap_mim_m3_1 w=20.567 l=20.567
 * 0.55 um keeps this time constant near the MSB's
 XS10 b10 t10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-Cbp10 b10 VSS 25.75f
 
 * BIT 11
 XC11 node b11 sky130_fd_pr__cap_mim_m3_1 w=28.406 l=28.406
 * 1 um: 0.8 kohm with 1.63 pF is 1.3 ns against the 625 ns bit; L 0.18 for lower off leakage
 XS11 b11 t11 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cbp11 b11 VSS 48.93f
 
 .ends redac_trim
