@@ -27,3 +27,9 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Calibration-sign detuning stalled.** The first cut's secant on the bit period stopped at +0.27 LSB at ss_cold because trapezoidal steps made the node's error jump by up to 0.4 mV between neighbouring bit periods, and the deck then printed that a discharge missed its window, which it had not. The bench now brackets the detuning, runs with gear at reltol 1e-5, and reports a failed detuning as such.
 - **Node read after the sink started.** Times passed through ngspice's control language keep six digits, so a node read at the sink start at ff_hot landed after the sink's charge-sharing step and reported +0.64 LSB of error. The calsign bench reads the node 10 ns before each sink start.
 - **Comparator trip too shallow.** With the class-AB followers the calsign bench put the trip 24.4 mV under V(512) at ss_cold, under the 25 mV floor. The comparator's input PMOS went from L = 0.38 um to 0.45 um: 45 to 98 mV under V(512) at the three corners (calsign bench through signoff sim).
+- **MIM generator floor.** The kit's Magic generator refuses MIM plates under 2 um a side, and the bank's small weights are 1 to 2 um. The bank's units are drawn as met3, capm, mimcc and met4 rectangles in layout/redac_trim.tcl.
+- **Lines under a MIM plate.** The kit's KLayout deck forbids met1, li, poly and diffusion edges under a capm (capm.10). Nothing but the met2 shield lies under the bank's plates; bottom-plate lines run in the gaps between units.
+- **Resistor snake.** The generator's snake option draws one bent device that extracts as a single 766.7 um resistor, and its dummy option draws nothing in this kit. The RC network is ten straight segments from one generator call, the outer two shorted to the ring as dummies and the inner eight joined by met1 jumpers.
+- **Resistors extracted as generic poly.** A GDS written after `drc style drc(full)` lost the RPM layer, so the segments extracted as res_generic_po. The layout scripts write the GDS before any DRC style change.
+- **Estimates in the drawn schematics.** LVS refuses ideal capacitors, so the wire estimates came out of the four drawn leaves; the routes from the core to the followers, sink and comparator, which are not drawn, keep estimates in redac_analog.
+- **Node coupled into hold.** The core's first wiring ran the node on met4 3 um above the hold capacitor's met4 plate: 0.51 fF from node to hold, and the droop bench's hold moved 0.42 LSB while the node fell 1.3 V (extracted, tt). The run now lies 6 um above the switch with a VSS met4 guard between, 0.019 fF, and the droop figure fell to 0.09 LSB (droop bench through signoff sim, extracted, three corners).
