@@ -7,8 +7,9 @@ include mk/layout.mk
 
 .PHONY: all sim test pytest crossings
 
-# The power bench simulates the logic as its gate netlist of kit cells.
-all: logic-vvp logic-gates
+# The power bench simulates the logic as its gate netlist of kit cells; every bench simulates the
+# drawn core's extraction.
+all: logic-vvp logic-gates layout
 
 # Whole circuit at the typical corner: trim search, then codes converted with the logic running
 sim: all

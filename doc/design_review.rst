@@ -177,3 +177,30 @@ Review of the follower revision
      - A
      - The tail is never boosted
      - chain row at ss_cold with its lowest level at 0.2 V
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The node's met4 run 3 um above the hold capacitor's met4 plate coupled 0.51 fF into hold, and the held level moved 0.42 LSB while the node fell 1.3 V
+     - A
+     - The run lies 6 um above the switch with a VSS met4 guard and a met3 shield between
+     - hold_droop on the extracted core at every corner; core_hold_droop in signoff/redac_core.toml
+   * - L2
+     - The extraction puts about 0.3 pF more on the node than the schematic (wiring, and Magic counting met4 over met3 inside every MIM as well as the device), so the search's codes fall by about 400 and the bank no longer straddles the kit's RC spread
+     - B
+     - The fixed MIM is sized on the extracted core
+     - doc/layout.md, the trim code at every corner on the schematic and the extracted core
+   * - L3
+     - A slip in the sampling switch's dummies (drawn at the inner gate's width) doubles the charge they take back
+     - B
+     - Dummies drawn at half width, mirrored with the inner gate about the hold capacitor's centre line
+     - planted fault sample_dummies_full_size, caught by lvs
