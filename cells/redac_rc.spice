@@ -15,14 +15,14 @@ XR7 n6 n7 VSS sky130_fd_pr__res_high_po_1p41 l=96.5
 XR8 n7 node VSS sky130_fd_pr__res_high_po_1p41 l=96.5
 
 * FIXED CAPACITOR
-* 41.7 um square, 3.54 pF: centres the bank on the kit's RC spread, so ss devices with res and
-* cap low at -40 C still find a trim below the top of the bank, and ff devices with res and cap
-* high at 85 C one above its bottom
-* drawn as four parallel 20.85 um units because the kit's generator stops at 30 um a side; the
-* area is the same, the perimeter doubles to 333.6 um and the model's edge term adds 0.7%
-XC1 node VSS sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XC2 node VSS sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XC3 node VSS sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XC4 node VSS sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
+* 39.6 um square, 3.20 pF: sized so the bank stays centred on the kit's RC spread with the drawn
+* core's wiring on the node, so ss devices with res and cap low at -40 C still find a trim below
+* the top of the bank, and ff devices with res and cap high at 85 C one above its bottom
+* drawn as four parallel 19.8 um units because the kit's generator stops at 30 um a side; the
+* area is the same, the perimeter doubles to 316.8 um and the model's edge term adds 0.9%
+XC1 node VSS sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+XC2 node VSS sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+XC3 node VSS sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+XC4 node VSS sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 
 .ends redac_rc

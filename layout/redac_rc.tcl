@@ -81,11 +81,11 @@ proc draw_redac_rc {} {
     }
 
     # FIXED CAPACITOR
-    # Four 20.85 um units in a column over the resistor. The column is
+    # Four 19.8 um units in a column over the resistor. The column is
     # mirrored so that its bottom-plate contact strip (VSS on met4) lies on
     # the left and the node strap can leave on the right.
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcap w 20.85 l 20.85 \
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcap w 19.8 l 19.8 \
         nx 1 ny 4
     select cell xcap
     sideways
@@ -93,8 +93,8 @@ proc draw_redac_rc {} {
     redac_rc_place xcap $cx $cy
 
     # bottom plates down to the shield, beside the via3 strip
-    foreach {ya yb} {6.86 28.11 29.31 50.56 51.76 73.01 74.21 95.46} {
-        redac_rc_rect via2 0.72 [expr {$ya + 0.3}] 1.0 [expr {$yb - 0.3}]
+    foreach {ya yb} {8.96 29.16 30.36 50.56 51.76 71.96 73.16 93.36} {
+        redac_rc_rect via2 1.245 [expr {$ya + 0.3}] 1.525 [expr {$yb - 0.3}]
     }
 
     # SHIELD
@@ -112,7 +112,7 @@ proc draw_redac_rc {} {
     redac_rc_rect via2 17.55 1.77 17.83 2.05
     redac_rc_rect via3 18.36 1.75 18.68 2.07
     redac_rc_rect metal4 11.825 1.0 22.71 3.0
-    redac_rc_rect metal4 11.825 1.0 12.825 6.6
+    redac_rc_rect metal4 11.825 1.0 12.825 8.7
 
     # DRIVE
     redac_rc_rect metal1 [expr {$x0 + $pitch - $pad}] 0 \
