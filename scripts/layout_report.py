@@ -92,6 +92,11 @@ def write(schematic, extracted, report, out):
         "1 uA ramp into the node with the driver released (core bench, at 85 C); the trim code and mid-code "
         "step from the function bench's search.",
         "",
+        "Magic's extraction also counts met4 over met3 inside every MIM, about 0.085 fF/um2 on top of the kit's "
+        "device model, which already holds that plate area: about 0.13 pF on the fixed capacitor and 4.3% of each "
+        "bank weight. The rest of the difference is wiring. The fixed capacitor is sized on the extracted core, so "
+        "the search's codes sit inside the bank at every corner of the extraction; on the schematic they sit higher.",
+        "",
     ]
     lines += table(schematic, extracted)
     Path(out).write_text("\n".join(lines) + "\n")
