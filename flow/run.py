@@ -68,7 +68,17 @@ def path_slacks(body):
 
 
 def worst_slack(text, kind):
-    return min(slack for _, slack in path_slacks(section(text, f"report_checks -path_delay {kind}")))
+    body = section(text, f"report_checks -path_delay {kind}")
+    return min(slack for _, slack in path_slacks(body))
+
+
+# Every clear in the logic is released by a register, so a report without its recovery and removal checks
+# means they were switched off, and the slack would leave out the reset's release.
+def require_reset_checks(text):
+    for kind, check in (("max", "recovery"), ("min", "removal")):
+        body = section(text, f"report_checks -path_delay {kind}")
+        if not any(f"({check} check against" in line for line in body):
+            raise ReportError(f"no {check} check in the {kind} paths")
 
 
 # DETAILED ROUTER
@@ -86,6 +96,7 @@ def figures(finish_report, route_log):
         if not Path(path).is_file():
             raise ReportError(f"missing {path}")
     text = Path(finish_report).read_text()
+    require_reset_checks(text)
     return {
         "setup_slack_ns": worst_slack(text, "max"),
         "hold_slack_ns": worst_slack(text, "min"),

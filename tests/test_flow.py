@@ -78,6 +78,15 @@ def test_single_corner_report_fails():
         flow.worst_slack(text, "max")
 
 
+def test_report_without_removal_fails():
+    text = read("flow_finish.rpt").replace(
+        "(removal check against rising-edge clock clk_bit)", "(rising edge-triggered flip-flop clocked by clk_bit)"
+    )
+    flow.require_reset_checks(read("flow_finish.rpt"))
+    with pytest.raises(flow.ReportError):
+        flow.require_reset_checks(text)
+
+
 def test_missing_section_fails():
     with pytest.raises(flow.ReportError):
         flow.worst_slack(read("flow_finish_no_hold.rpt"), "min")
