@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 .PHONY: all sim test pytest crossings
 

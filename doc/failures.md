@@ -33,3 +33,5 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Resistors extracted as generic poly.** A GDS written after `drc style drc(full)` lost the RPM layer, so the segments extracted as res_generic_po. The layout scripts write the GDS before any DRC style change.
 - **Estimates in the drawn schematics.** LVS refuses ideal capacitors, so the wire estimates came out of the four drawn leaves; the routes from the core to the followers, sink and comparator, which are not drawn, keep estimates in redac_analog.
 - **Node coupled into hold.** The core's first wiring ran the node on met4 3 um above the hold capacitor's met4 plate: 0.51 fF from node to hold, and the droop bench's hold moved 0.42 LSB while the node fell 1.3 V (extracted, tt). The run now lies 6 um above the switch with a VSS met4 guard between, 0.019 fF, and the droop figure fell to 0.09 LSB (droop bench through signoff sim, extracted, three corners).
+- **Crossing into sink_en.** A crossing bound of 10.4 ns less the output's 12.5 ns external delay left a negative requirement, and the flow reported -3.41 ns of setup slack. Crossings between the two clocks are bounded to half a clk_cal period (31.25 ns).
+- **Reset removal under margin.** With a 0.1 ns hold margin the clk_bit-domain reset's removal came out at 0.07 ns after final extraction, because the flow repairs from the global-route estimate (0.12 ns). A 0.2 ns margin inserts 53 hold buffers and gives 0.19 ns.
