@@ -54,6 +54,7 @@ Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 set num_threads=1
 save v(node) v(buf) v(hold) v(vout)
 tran 10n 40u
+wrdata droop.txt v(hold) v(vout) v(node)
 
 * Each hold starts 100 ns after the switch opens, past the charge injection step.
 * A failed measure keeps its last value, so each one is preset to a value no run can give.

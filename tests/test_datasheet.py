@@ -1,0 +1,65 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("datasheet", Path(__file__).parent.parent / "scripts/datasheet.py")
+datasheet = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(datasheet)
+
+LIMITS = {"droop": ("droop.droop_lsb", None, 0.5, False), "margin": ("calsign.sign", 1, None, False),
+          "linearity": ("chain.error_lsb", None, 1.0, False), "sinad": ("model.sinad_db", 50, None, False)}
+
+
+def test_table_known_answer():
+    values = [("droop", "tt temp=85", 0.1, "LSB"), ("droop", "ff_hot temp=85", 0.7, "LSB"),
+              ("sinad", "tt vdd=1.62", 55.0, "dB")]
+    rows = datasheet.table(values, LIMITS, "run")
+    assert "| droop | temp=85 | at most 0.5 | LSB | 0.1 |  | 0.7 | missed | extracted core, other blocks from schematics | run |" in rows
+    assert "| sinad | vdd=1.62 | at least 50 | dB | 55 |  |  | met | model | run |" in rows
+
+
+def test_worst_sample_in_both_orders():
+    for order in (1, -1):
+        samples = [("linearity", "tt sample 1", 0.2, "LSB"), ("linearity", "tt sample 2", 0.4, "LSB")][::order]
+        rows = datasheet.table(samples, LIMITS, "run")
+        assert any(row.startswith("| linearity | worst mismatch sample |") and "| 0.4 |" in row for row in rows)
+        samples = [("margin", "tt sample 1", 3, "counts"), ("margin", "tt sample 2", 2, "counts")][::order]
+        rows = datasheet.table(samples, LIMITS, "run")
+        assert any(row.startswith("| margin | worst mismatch sample |") and "| 2 |" in row for row in rows)
+
+
+def test_unknown_row_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table([("other", "tt", 1.0, "V")], LIMITS, "run")
+
+
+def test_garbled_values_fail(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec/values.csv").write_text("row,where,value,unit,netlist\ndroop,tt,abc,LSB,layout\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+def test_search_trace(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("search trim 2048: second difference +62.8289 mV\nsearch trim 1024: second difference -1.5 mV\n")
+    assert datasheet.search_trace(log) == [(2048, 62.8289), (1024, -1.5)]
+    log.write_text("trim_code = 3\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.search_trace(log)
+
+
+def test_rows_need_markers(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("no markers\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write_rows(sheet, ["| a |"])
+    sheet.write_text(f"head\n{datasheet.BEGIN}\nold\n{datasheet.END}\ntail\n")
+    datasheet.write_rows(sheet, ["| a |"])
+    assert sheet.read_text() == f"head\n{datasheet.BEGIN}\n| a |\n{datasheet.END}\ntail\n"
