@@ -1,4 +1,4 @@
-// Logic of the relaxation DAC: frame sequencer, trim register and calibration measurement step.
+// Logic of the relaxation DAC: frame sequencer, trim register and the calibration search.
 module redac_logic (
     input  logic        clk_bit,
     input  logic        clk_cal,
@@ -38,6 +38,9 @@ module redac_logic (
     logic       power;
     logic       count_down;
     logic       step_first;
+    logic       trim_set;
+    logic [11:0] trim_code;
+    logic [11:0] trim_current;
 
     // CLK_CAL DOMAIN
     logic       cal_clock;
@@ -45,7 +48,8 @@ module redac_logic (
     logic       done_cal;
     logic       low_all;
     logic       cap_all;
-    // Nothing inside reads q yet, so it is kept through synthesis and read by hierarchy.
+    logic       negative;
+    // Only the sign is used; the whole sum is kept through synthesis so that benches can read it by name.
     /* verilator lint_off UNUSEDSIGNAL */
     (* keep *) logic signed [13:0] q;
     /* verilator lint_on UNUSEDSIGNAL */
@@ -64,15 +68,19 @@ module redac_logic (
 
     redac_trim_register trim_register (
         .clk(clk_bit), .rst_n(rst_bit_n), .trim_load(trim_load), .trim_in(trim_in), .cal_busy(cal_busy),
-        .frame_start(frame_start), .frame_zero(frame_zero), .trim_out(trim_out), .zero_request(trim_zero)
+        .search_set(trim_set), .search_code(trim_code), .frame_start(frame_start), .frame_zero(frame_zero),
+        .trim_out(trim_out), .current(trim_current), .zero_request(trim_zero)
     );
+
+    // q is read only after the synchronised done, by which time the clk_cal domain has stopped changing it.
+    assign negative = q[13];
 
     redac_cal_control cal_control (
         .clk(clk_bit), .rst_n(rst_bit_n), .start(start), .period(period), .frame_start(frame_start),
         .frame_cal(frame_cal), .done(done_bit), .low_all(low_all), .cap_all(cap_all),
-        .busy(cal_busy), .cal_done(cal_done), .cal_fail(cal_fail), .abort(abort), .request(request),
+        .negative(negative), .trim_current(trim_current), .busy(cal_busy), .cal_done(cal_done), .cal_fail(cal_fail), .abort(abort), .request(request),
         .power(power), .zero_request(cal_zero), .cal_request(cal_request), .cal_code(cal_code), .hold(hold),
-        .count_down(count_down), .step_first(step_first)
+        .count_down(count_down), .step_first(step_first), .trim_set(trim_set), .trim_code(trim_code)
     );
 
     // The clk_cal domain is reset at once on an abort, so a stopped clk_cal cannot leave the sink on.

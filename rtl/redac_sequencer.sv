@@ -54,6 +54,8 @@ module redac_sequencer (
     assign code_bit = frame_bits[next];
 
     // DRIVER AND SAMPLING CONTROLS
+    // A code-0 frame keeps the driver low through periods 13 to 15, so the node has 16 periods to clear before
+    // a trim change.
     logic user_frame;
     logic track;
     logic keep;
@@ -68,7 +70,7 @@ module redac_sequencer (
             valid   <= 1'b0;
         end else begin
             drv_bit <= code_bit;
-            drv_rel <= next >= 4'd13;
+            drv_rel <= next >= 4'd13 && !frame_zero;
             track   <= next >= 4'd13 && user_frame;
             valid   <= frame_start && user_frame;
         end

@@ -5,9 +5,12 @@ module redac_trim_register (
     input  logic        trim_load,
     input  logic [11:0] trim_in,
     input  logic        cal_busy,
+    input  logic        search_set,   // the search stages a trial, its result or the saved code
+    input  logic [11:0] search_code,
     input  logic        frame_start,
     input  logic        frame_zero,
     output logic [11:0] trim_out,
+    output logic [11:0] current,      // code that the bank will hold once nothing waits
     output logic        zero_request
 );
 
@@ -16,13 +19,15 @@ module redac_trim_register (
     logic        capture;
     logic        apply;
 
-    // A load during a calibration is dropped.
-    assign capture = trim_load && !cal_busy;
+    // A load during a calibration, or in the cycle that starts one, is dropped.
+    assign capture = trim_load && !cal_busy && !search_set;
     assign apply = frame_start && frame_zero && pending;
-    assign zero_request = capture || (pending && !apply);
+    assign zero_request = capture || search_set || (pending && !apply);
+    assign current = pending ? staged : trim_out;
 
     always_ff @(posedge clk)
-        if (capture) staged <= trim_in;
+        if (search_set)   staged <= search_code;
+        else if (capture) staged <= trim_in;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

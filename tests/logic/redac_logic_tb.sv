@@ -88,37 +88,24 @@ module redac_logic_tb;
     endtask
 
     // MONITORS
-    bit       monitor_on = 1'b0;
-    logic     last_rel = 1'b0;
+    bit          monitor_on = 1'b0;
     logic [11:0] last_trim = 12'd0;
-    bit       bit_seen = 1'b0;
-    bit       samp_seen = 1'b0;
-    bit       last_frame_zero = 1'b0;
-    int       trim_changes = 0;
+    int          low_periods = 0;
+    int          trim_changes = 0;
 
-    // A trim change must fall on the start of a frame that follows a code-0 frame with samp low.
+    // A trim change must come after a whole code-0 frame: 16 periods with the driver low and not released.
     always @(posedge clk_bit) begin
         #SETTLE;
         if (monitor_on) begin
-            bit frame_began;
-
             check(unknown_bits() == 0, "an output is unknown");
-            frame_began = last_rel && !drv_rel;
-            if (frame_began) begin
-                last_frame_zero = !bit_seen && !samp_seen;
-                bit_seen = 1'b0;
-                samp_seen = 1'b0;
-            end
             if (trim_out !== last_trim) begin
                 trim_changes++;
-                check(frame_began && last_frame_zero, "trim_out changed without a code-0 frame before it");
+                check(low_periods >= 16 && !samp, $sformatf("trim_out changed after %0d low periods", low_periods));
             end
-            bit_seen |= drv_bit;
-            samp_seen |= samp;
             check(!sink_en || comp_pwr, "sink_en high without comp_pwr");
             check(!(sink_en || comp_pwr) || cal_busy, "sink_en or comp_pwr high while idle");
         end
-        last_rel = drv_rel;
+        low_periods = drv_bit || drv_rel ? 0 : low_periods + 1;
         last_trim = trim_out;
     end
 
@@ -204,14 +191,15 @@ module redac_logic_tb;
                     #SETTLE;
                     waited++;
                 end
+                // An abort puts the saved trim back after a code-0 frame, so the flags wait for that frame too.
                 check(!comp_pwr, {where, ": the wait never ended"});
-                check(cal_fail == expect_abort, {where, ": cal_fail after the wait"});
-                check(cal_busy == !expect_abort, {where, ": cal_busy after the wait"});
+                check(dut.cal_control.abort === expect_abort, {where, ": abort after the wait"});
+                check(cal_busy === 1'b1 && cal_fail === 1'b0, {where, ": flags after the wait"});
             end
 
             expect_bit = p >= 3 && p <= 12 ? frame_code[p - 3] : 1'b0;
             check(drv_bit === expect_bit, {where, ": drv_bit"});
-            check(drv_rel === (p >= 13), {where, ": drv_rel"});
+            check(drv_rel === (p >= 13 && kind != ZERO), {where, ": drv_rel"});
             check(samp === (p >= 13 && kind == USER), {where, ": samp"});
             check(valid === (p == 0 && valid_first), {where, ": valid"});
             check(comp_pwr === (kind == CAL && (p == 13 || p == 14)), {where, ": comp_pwr"});
@@ -251,7 +239,19 @@ module redac_logic_tb;
         return trip + 1 > 4095 ? 4095 : trip + 1;  // one period of the comp_q synchroniser
     endfunction
 
-    // Runs one measurement step from a user frame of user_code and checks q, the flags and the trim.
+    // Frames of the steps after the first.
+    task automatic later_steps(input int steps);
+        repeat (steps) begin
+            frame(ZERO, 0, 1'b0);
+            frame(CAL, 511, 1'b0);
+            frame(CAL, 512, 1'b0);
+            frame(CAL, 512, 1'b0);
+            frame(CAL, 513, 1'b0);
+        end
+    endtask
+
+    // Runs a calibration from a user frame of user_code and checks the first step's counts and q, the flags and
+    // the trim. The comparator gives the same sign in every later step, so every bit goes the same way.
     task automatic calibration(input string name, input int mode, input int trip0, input int trip1,
                                input int trip2, input int trip3, input int user_code);
         int counts[4];
@@ -274,27 +274,47 @@ module redac_logic_tb;
         frame_with(USER, user_code, 1'b1, START_CAL, 4, 0);
         check(cal_busy === 1'b1, "cal_busy did not rise");
         frame(ZERO, 0, 1'b1);
+        check(trim_out === trim_before, "trim_out moved before the code-0 frame ended");
         frame(CAL, 511, 1'b0);
+        check(trim_out === 12'h800, "first trial is not the largest bit alone");
         frame(CAL, 512, 1'b0);
         frame(CAL, 512, 1'b0);
         frame(CAL, 513, 1'b0);
-        frame(USER, user_code, 1'b0);
-        check(!busy_at_start, "cal_busy still high in the first frame after the step");
-        check(cal_done === !fail_expected, $sformatf("cal_done = %b", cal_done));
-        check(cal_fail === fail_expected, $sformatf("cal_fail = %b", cal_fail));
-        check(trim_out === trim_before, "trim_out moved");
         check(discharges == 4, $sformatf("%0d discharges", discharges));
         for (int i = 0; i < 4; i++)
             check(lengths[i] == counts[i] + 1, $sformatf("discharge %0d: sink_en high %0d periods, not %0d",
                                                          i, lengths[i], counts[i] + 1));
         if (!fail_expected)
             check(dut.q == 14'(q_expected), $sformatf("q = %0d, not %0d", dut.q, q_expected));
+
+        // Short discharges of the same sign keep the later steps quick.
+        if (fail_expected) begin
+            frame(ZERO, 0, 1'b0);
+        end else begin
+            if (q_expected < 0) comparator.trips = '{50, 60, 60, 50};
+            else                comparator.trips = '{60, 50, 50, 60};
+            later_steps(17);
+            frame(ZERO, 0, 1'b0);
+        end
+        check(cal_busy === 1'b1, "cal_busy fell before the last code-0 frame ended");
+        frame(USER, user_code, 1'b0);
+        check(!busy_at_start, "cal_busy still high in the first frame after the search");
+        check(cal_done === !fail_expected, $sformatf("cal_done = %b", cal_done));
+        check(cal_fail === fail_expected, $sformatf("cal_fail = %b", cal_fail));
+        if (fail_expected)
+            check(trim_out === trim_before, "trim_out not put back after the failure");
+        else
+            check(trim_out === (q_expected < 0 ? 12'hFFF : 12'h000), $sformatf("trim_out = %h", trim_out));
+        if (!fail_expected) check(discharges == 72, $sformatf("%0d discharges in the search", discharges));
         frame(USER, user_code, 1'b1);
     endtask
 
     // Stops clk_cal at level during the first discharge of a step and checks the abort.
     task automatic clock_stop(input string name, input logic level);
+        logic [11:0] trim_before;
+
         case_name = name;
+        trim_before = trim_out;
         comparator.mode = NORMAL;
         comparator.trips = '{3000, 3000, 3000, 3000};
         comparator.index = 0;
@@ -314,6 +334,8 @@ module redac_logic_tb;
         check(clk_cal === level, "clk_cal was not stopped at the intended level");
         check(dut.cal_counter.sink_on === 1'b0 && dut.cal_counter.length === 12'd0,
               "the clk_cal domain was not reset by the abort");
+        frame(ZERO, 0, 1'b0);
+        frame(USER, 600, 1'b0);
 
         // The enables must also be gated in the clk_bit domain, in case the clk_cal domain is left on.
         check(dut.cal_control.power === 1'b0, "comp_pwr request left high after the abort");
@@ -326,9 +348,8 @@ module redac_logic_tb;
         // A released variable keeps its forced value until its next assignment, and both are low here.
         dut.cal_counter.sink_on = 1'b0;
         dut.cal_control.power = 1'b0;
-        frame(USER, 600, 1'b0);
         check(cal_fail && !cal_done && !cal_busy, "flags after the abort");
-        check(trim_out === 12'hA5C, "trim_out moved after the abort");
+        check(trim_out === trim_before, "trim_out not put back after the abort");
         check(sink_en === 1'b0 && comp_pwr === 1'b0, "sink_en or comp_pwr high after the abort");
         frame(USER, 600, 1'b1);
     endtask
@@ -413,11 +434,19 @@ module redac_logic_tb;
         frame(CAL, 512, 1'b0);
         frame_with(CAL, 512, 1'b0, START_CAL, 6, 0);
         frame(CAL, 513, 1'b0);
+        check(dut.q == 14'sd20, $sformatf("q = %0d, not 20", dut.q));
+        comparator.trips = '{60, 50, 50, 60};
+        later_steps(16);
+        frame(ZERO, 0, 1'b0);
+        frame_with(CAL, 511, 1'b0, LOAD_TRIM, 9, 12'h456);
+        frame(CAL, 512, 1'b0);
+        frame(CAL, 512, 1'b0);
+        frame(CAL, 513, 1'b0);
+        frame(ZERO, 0, 1'b0);
         frame(USER, 600, 1'b0);
         frame(USER, 600, 1'b1);
-        check(!cal_busy && cal_done, "a start during the step began another");
-        check(trim_out === 12'hA5C, "a load during the step changed the trim");
-        check(dut.q == 14'sd20, $sformatf("q = %0d, not 20", dut.q));
+        check(!cal_busy && cal_done, "a start during the search began another");
+        check(trim_out === 12'h000, "a load during the search changed the trim");
 
         // CLK_CAL STOPPED MID-DISCHARGE
         // The gate latch is closed with clk_cal stopped high and open with it stopped low.
@@ -452,19 +481,33 @@ module redac_logic_tb;
         frame(USER, 777, 1'b1);
         check(!cal_busy && !cal_done && !cal_fail, "flags after reset");
 
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        if (failures != 0 || unknown_outputs != 0) $fatal(1, "logic bench failed");
-        $finish(0);
+        finish_bench();
     end
 
-    // Stops a bench that hangs.
-    initial begin
-        #40ms;
-        check(1'b0, "bench timed out");
+    // CYCLE LIMIT
+    // Stops a bench that hangs, after a number of clk_bit periods that +cycle_limit can set.
+    int cycles = 0;
+    int cycle_limit = 200000;
+
+    initial void'($value$plusargs("cycle_limit=%d", cycle_limit));
+
+    always @(posedge clk_bit) begin
+        cycles++;
+        if (cycles >= cycle_limit) begin
+            $display("cycle limit reached after %0d clk_bit periods in %s", cycles, case_name);
+            $fatal(1, "logic bench stopped at its cycle limit");
+        end
+    end
+
+    // SUMMARY
+    // The bench script reads these lines, and reads a log without the last one as a crash.
+    task automatic finish_bench();
+        $display("clk_bit periods = %0d", cycles);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
-        $fatal(1, "logic bench timed out");
-    end
+        $display("end of bench");
+        if (failures != 0 || unknown_outputs != 0) $fatal(1, "logic bench failed");
+        $finish(0);
+    endtask
 
 endmodule
