@@ -4,6 +4,8 @@ LOGIC_RTL := rtl/redac_logic.sv rtl/redac_sequencer.sv rtl/redac_trim_register.s
 	rtl/redac_cal_counter.sv rtl/redac_clock_gate.sv rtl/redac_reset_sync.sv rtl/redac_sync.sv
 LOGIC_COSIM := rtl/redac_logic_cosim.sv
 LOGIC_BENCH := tests/logic/redac_logic_tb.sv tests/logic/redac_comparator_model.sv
+LOGIC_SEARCH_BENCH := tests/logic/redac_search_tb.sv tests/logic/redac_node_model.sv
+PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 LOGIC_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -22,15 +24,14 @@ logic-lint:
 	verilator --lint-only -Wall --top-module redac_logic $(LOGIC_RTL)
 	verilator --lint-only -Wall --top-module redac_logic_cosim $(LOGIC_COSIM) $(LOGIC_RTL)
 
-# SELF-CHECKING BENCH
-# The bench exits non-zero on a failure, and the log must also report zero failures and unknown outputs.
-logic-test: $(LOGIC_BENCH) $(LOGIC_RTL)
+# SELF-CHECKING BENCHES
+# The command bench that signoff runs: both benches in Icarus, their failures and unknown outputs summed.
+logic-test: $(LOGIC_BENCH) $(LOGIC_SEARCH_BENCH) $(LOGIC_RTL) scripts/logic_bench.py
 	@mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -o $(LOGIC_BUILD)/tb.vvp $(LOGIC_BENCH) $(LOGIC_RTL)
-	vvp -n $(LOGIC_BUILD)/tb.vvp > $(LOGIC_BUILD)/tb.log || { cat $(LOGIC_BUILD)/tb.log; exit 1; }
-	cat $(LOGIC_BUILD)/tb.log
-	grep -qx 'failures = 0' $(LOGIC_BUILD)/tb.log
-	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/tb.log
+	$(PYTHON) scripts/logic_bench.py --out $(LOGIC_BUILD)/bench > $(LOGIC_BUILD)/bench.out
+	cat $(LOGIC_BUILD)/bench.out
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/bench.out
+	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/bench.out
 
 # GATE NETLIST
 logic-gates: $(LOGIC_BUILD)/redac_logic_gates.spice

@@ -139,7 +139,11 @@ module redac_logic_tb;
     end
 
     // FRAME CHECKER
-    bit busy_at_start;
+    bit      busy_at_start;
+    realtime start_time = 0;
+    realtime done_time = 0;
+
+    always @(posedge cal_done) done_time = $realtime;
 
     task automatic apply(input int action, input int value);
         case (action)
@@ -156,6 +160,7 @@ module redac_logic_tb;
             end
             START_CAL: begin
                 cal_start = 1'b1;
+                start_time = $realtime;
                 fork
                     begin
                         repeat (3) @(negedge clk_bit);
@@ -355,6 +360,8 @@ module redac_logic_tb;
     endtask
 
     // CASES
+    real longest_ms;
+
     initial begin
         // RESET WITH CLOCKS STOPPED AND RUNNING
         case_name = "reset";
@@ -420,6 +427,29 @@ module redac_logic_tb;
         calibration("counts of 16 pass", NORMAL, 15, 15, 15, 14, 600);
         calibration("counts under 16 fail", NORMAL, 14, 14, 14, 14, 600);
         calibration("one count under the cap passes", NORMAL, 4093, 5000, 5000, 5000, 600);
+
+        // LONGEST SEARCH
+        // Three capped discharges and one a count short of the cap in every step: the longest search that passes.
+        case_name = "longest search";
+        comparator.mode = NORMAL;
+        comparator.trips = '{4093, 5000, 5000, 5000};
+        comparator.index = 0;
+        discharges = 0;
+        frame_with(USER, 600, 1'b1, START_CAL, 4, 0);
+        frame(ZERO, 0, 1'b1);
+        frame(CAL, 511, 1'b0);
+        frame(CAL, 512, 1'b0);
+        frame(CAL, 512, 1'b0);
+        frame(CAL, 513, 1'b0);
+        later_steps(17);
+        frame(ZERO, 0, 1'b0);
+        frame(USER, 600, 1'b0);
+        check(cal_done && trim_out === 12'hFFF && discharges == 72, "longest search did not pass");
+        longest_ms = (done_time - start_time) * 1e-6;
+        check(longest_ms <= 20.0, "longest search over 20 ms");
+        $display("longest search: %0d steps, %0.2f ms from cal_start to cal_done", discharges / 4, longest_ms);
+        frame(USER, 600, 1'b1);
+
         calibration("stuck-high comparator", STUCK_HIGH, 0, 0, 0, 0, 600);
         calibration("stuck-low comparator", STUCK_LOW, 0, 0, 0, 0, 600);
 
