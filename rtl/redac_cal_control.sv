@@ -118,7 +118,7 @@ module redac_cal_control (
 
     // STATE AND FLAGS
     // cal_done and cal_fail stay high until the next calibration starts. A timeout ends the step at once and
-    // leaves the clk_cal domain in reset; the saved code still waits for a code-0 frame like any trim change.
+    // leaves the clk_cal domain in reset, but the saved code still waits for a code-0 frame like any trim change.
     logic result_fail;
 
     always_ff @(posedge clk or negedge rst_n)

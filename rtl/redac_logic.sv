@@ -49,7 +49,7 @@ module redac_logic (
     logic       low_all;
     logic       cap_all;
     logic       negative;
-    // Only the sign is used; the whole sum is kept through synthesis so that benches can read it by name.
+    // Only the sign is used. The whole sum is kept through synthesis so that benches can read it by name.
     /* verilator lint_off UNUSEDSIGNAL */
     (* keep *) logic signed [13:0] q;
     /* verilator lint_on UNUSEDSIGNAL */
@@ -78,7 +78,8 @@ module redac_logic (
     redac_cal_control cal_control (
         .clk(clk_bit), .rst_n(rst_bit_n), .start(start), .period(period), .frame_start(frame_start),
         .frame_cal(frame_cal), .done(done_bit), .low_all(low_all), .cap_all(cap_all),
-        .negative(negative), .trim_current(trim_current), .busy(cal_busy), .cal_done(cal_done), .cal_fail(cal_fail), .abort(abort), .request(request),
+        .negative(negative), .trim_current(trim_current), .busy(cal_busy), .cal_done(cal_done),
+        .cal_fail(cal_fail), .abort(abort), .request(request),
         .power(power), .zero_request(cal_zero), .cal_request(cal_request), .cal_code(cal_code), .hold(hold),
         .count_down(count_down), .step_first(step_first), .trim_set(trim_set), .trim_code(trim_code)
     );
