@@ -91,7 +91,12 @@ module redac_cal_control (
                        last      ? kept_next :
                        decided   ? kept_next | trial >> 1 : kept | trial;
 
-    always_ff @(posedge clk or negedge rst_n)
+    // The search registers change only when a code is staged, so their clock is gated off between steps.
+    logic search_clock;
+
+    redac_clock_gate search_gate (.clk(clk), .enable(trim_set), .gclk(search_clock));
+
+    always_ff @(posedge search_clock or negedge rst_n)
         if (!rst_n) begin
             kept    <= 12'd0;
             trial   <= 12'd0;
