@@ -35,3 +35,4 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Node coupled into hold.** The core's first wiring ran the node on met4 3 um above the hold capacitor's met4 plate: 0.51 fF from node to hold, and the droop bench's hold moved 0.42 LSB while the node fell 1.3 V (extracted, tt). The run now lies 6 um above the switch with a VSS met4 guard between, 0.019 fF, and the droop figure fell to 0.09 LSB (droop bench through signoff sim, extracted, three corners).
 - **Crossing into sink_en.** A crossing bound of 10.4 ns less the output's 12.5 ns external delay left a negative requirement, and the flow reported -3.41 ns of setup slack. Crossings between the two clocks are bounded to half a clk_cal period (31.25 ns).
 - **Reset removal under margin.** With a 0.1 ns hold margin the clk_bit-domain reset's removal came out at 0.07 ns after final extraction, because the flow repairs from the global-route estimate (0.12 ns). A 0.2 ns margin inserts 53 hold buffers and gives 0.19 ns.
+- **Search clock power.** The successive-approximation search's registers on the free-running clk_bit added 1.5 uW on VDDD (power bench, tt, schematic), over the logic's 3 uW line of the budget. Their clock is now gated so it runs only when a trim code is staged: 2.45 uW.
