@@ -6,7 +6,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/flow.mk
 
-.PHONY: all sim test pytest crossings
+.PHONY: all sim test pytest crossings calibration datasheet
 
 # The power bench simulates the logic as its gate netlist of kit cells; every bench simulates the
 # drawn core's extraction.
@@ -31,3 +31,12 @@ test: all pytest logic-test
 # Each block's shortest bench once at the crossings of the specification's ranges; writes doc/crossings.md
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# The whole calibration search once at tt on the transistors with the logic, outside CI (hours of CPU);
+# its figures are recorded in doc/calibration.md
+calibration: all
+	$(SIGNOFF) sim signoff/redac.toml calibration --corner tt -j 1 --out build/calibration
+
+# doc/datasheet.md's rows and its plots, from the last signoff run of each configuration
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/redac build/signoff/redac_core --doc doc

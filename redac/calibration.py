@@ -1,0 +1,89 @@
+"""Calibration bench: the whole calibration search on the transistors, once, with the logic (R10).
+
+The whole circuit with its logic through d_cosim, clk_cal running at 16 MHz, one cal_start after reset,
+real discharges through the sink and the comparator. Too long for CI: `make calibration` runs it at tt
+through signoff sim. Prints the trim code reached, the number of trim changes the search made, its
+time from cal_start to cal_done or cal_fail, and which of the two ended it.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import frames, function, ngspice
+
+CAL_PERIOD = 62.5e-9
+START = 3e-6
+# longest search the RTL bench found: 19.4 ms with every discharge capped; searches around the
+# behavioural node took 1.3 to 7.1 ms
+END = 12e-3
+TRIM_BITS = function.TRIM_BITS
+
+
+def calibration_deck(vdd, end=END):
+    """The whole circuit: reset, one cal_start, clk_bit and clk_cal running, code 0 at the input."""
+    period = frames.PERIOD
+    lines = [function.hierarchy("redac_core", "redac_top"), function.cosim_logic(),
+             f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}"]
+    lines += function.digital("clk", "clk_bit", f"pulse(0 {vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} "
+                                                 f"{period:.6e})", supply="VDDD")
+    lines += function.digital("cal", "clk_cal", f"pulse(0 {vdd} {CAL_PERIOD / 2:.6e} 0.5n 0.5n "
+                                                 f"{CAL_PERIOD / 2 - 0.5e-9:.6e} {CAL_PERIOD:.6e})", supply="VDDD")
+    lines += function.digital("rst", "rst_n", frames.pwl([(3 * period, 1)], vdd), supply="VDDD")
+    lines += function.digital("start", "cal_start", frames.pwl([(START, 1), (START + 4 * period, 0)], vdd),
+                              supply="VDDD")
+    lines += function.digital("load", "trim_load", "0", supply="VDDD")
+    for k in range(TRIM_BITS):
+        lines += function.digital(f"trim{k}", f"trim_in{k}", "0", supply="VDDD", cell="sky130_fd_sc_hd__buf_1")
+    for k in range(frames.BITS):
+        lines += function.digital(f"code{k}", f"code{k}", "0", supply="VDDD", cell="sky130_fd_sc_hd__buf_1")
+    ports = (["VDDA", "VDDD", "0", "clk_bit", "clk_cal", "rst_n"] + [f"code{k}" for k in range(10)]
+             + ["cal_start", "trim_load"] + [f"trim_in{k}" for k in range(12)] + ["cal_busy", "cal_done", "cal_fail"]
+             + [f"trim_out{k}" for k in range(12)] + ["valid", "vout"])
+    lines.append("Xtop " + " ".join(ports) + " redac_top")
+    lines.append("* rated output load")
+    lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
+    lines.append(f".tran 20n {end:.6e} 0 20n")
+    wanted = "v(cal_busy) v(cal_done) v(cal_fail) " + " ".join(f"v(trim_out{k})" for k in range(TRIM_BITS))
+    lines.append(f".control\nset num_threads=1\nsave {wanted}\nrun\nwrdata calibration.txt {wanted}\n.endc")
+    return "\n".join(lines)
+
+
+def read_search(table, vdd):
+    """(trim reached, trim changes, time from cal_start in s, 'done' or 'fail') from the saved table."""
+    time = np.asarray(table[0])
+    busy, done, fail = (np.asarray(table[k]) > vdd / 2 for k in (1, 2, 3))
+    bits = [np.asarray(table[4 + k]) > vdd / 2 for k in range(TRIM_BITS)]
+    trim = sum(bits[k].astype(int) << k for k in range(TRIM_BITS))
+    ended = np.flatnonzero((done | fail) & (time > START))
+    if not busy.any():
+        raise ValueError("cal_busy never rose: the search did not start")
+    if ended.size == 0:
+        raise ValueError(f"neither cal_done nor cal_fail rose within {time[-1] * 1e3:.2f} ms")
+    last = ended[0]
+    changes = int(np.count_nonzero(np.diff(trim[:last + 1]) != 0))
+    return int(trim[last]), changes, float(time[last] - START), "done" if done[last] else "fail"
+
+
+def main():
+    header, netlist, folder = ngspice.signoff_files()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    body = function.without_defined(calibration_deck(vdd), netlist)
+    ngspice.run(body + "\n" + function.kit_cells(netlist, body), folder, "calibration", header, netlist, timeout=6 * 3600)
+    table = ngspice.read_table(Path(folder) / "calibration.txt", 3 + TRIM_BITS)
+    trim, changes, duration, how = read_search(table, vdd)
+    print(f"search ended by cal_{how}")
+    print(f"trim_code = {trim}")
+    print(f"trim_changes = {changes}")
+    print(f"search_ms = {duration * 1e3:.4f}")
+    print(f"failed = {int(how == 'fail')}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
