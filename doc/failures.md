@@ -36,3 +36,4 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Crossing into sink_en.** A crossing bound of 10.4 ns less the output's 12.5 ns external delay left a negative requirement, and the flow reported -3.41 ns of setup slack. Crossings between the two clocks are bounded to half a clk_cal period (31.25 ns).
 - **Reset removal under margin.** With a 0.1 ns hold margin the clk_bit-domain reset's removal came out at 0.07 ns after final extraction, because the flow repairs from the global-route estimate (0.12 ns). A 0.2 ns margin inserts 53 hold buffers and gives 0.19 ns.
 - **Search clock power.** The successive-approximation search's registers on the free-running clk_bit added 1.5 uW on VDDD (power bench, tt, schematic), over the logic's 3 uW line of the budget. Their clock is now gated so it runs only when a trim code is staged: 2.45 uW.
+- **Crossings on the extracted core.** Rerun with the drawn core, the crossings met 90 of 94 figures: the chain history rose to 0.29 to 0.44 LSB at three crossings (0.18 LSB at most before the core was drawn) and the first follower's phase margin fell to 59.98 deg at one. Both are on the pending list; the trim search stayed inside the bank at both RC extremes (3891 and 151).
