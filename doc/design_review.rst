@@ -20,7 +20,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - Discharges far from the target outlast the timeout; the count overflows 12 bits
      - A
      - Each discharge capped at 4095 counts, 14-bit signed sum
-     - logic bench case with capped discharges; the model's search is not built yet
+     - logic bench (logic_bench row): full searches with capped discharges and a running sum down to -3286; the model's search
    * - R3
      - Sampling switch dead band at ss_cold and leakage at ff_hot
      - A
@@ -45,12 +45,12 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - A stuck comparator or stopped clk_cal passes unflagged
      - B
      - cal_fail on all counts under 16 or all capped, 1024-period watchdog
-     - logic bench cases stuck high, stuck low and clk_cal stopped
+     - logic bench (logic_bench row): comparator stuck high, stuck low, stuck after six steps, dead sink, clk_cal stopped high and low mid-discharge
    * - R8
      - Trim switching during the clear leaves bottom plates negative
      - B
      - Trim changes after a code-0 frame, at the next period 0
-     - logic bench trim-load case; function bench trim_change_lsb
+     - logic bench (logic_bench row): 16 low periods before every trim change, trim_load during a conversion; function bench trim_change_lsb
    * - R9
      - Split rails open the sampling switch
      - B
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - A full transistor search does not fit in CI
      - A
      - Search on the analog blocks with the analog second difference, logic run once at the chosen code
-     - the CI log prints every bench run's time after each signoff run (scripts/bench_times.py)
+     - the CI log prints every bench run's time after each signoff run (scripts/bench_times.py); make calibration runs the full search on the transistors once, recorded in doc/calibration.md
    * - R11
      - Model RC must be within 355 ppm
      - A

@@ -47,7 +47,9 @@ def calibration_deck(vdd, end=END):
     lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
     lines.append(f".tran 20n {end:.6e} 0 20n")
     wanted = "v(cal_busy) v(cal_done) v(cal_fail) " + " ".join(f"v(trim_out{k})" for k in range(TRIM_BITS))
-    lines.append(f".control\nset num_threads=1\nsave {wanted}\nrun\nwrdata calibration.txt {wanted}\n.endc")
+    # the run stops where the search ends, so END only bounds a search that never does
+    lines.append(f".control\nset num_threads=1\nsave {wanted}\nstop when v(cal_done) > {vdd / 2}\n"
+                 f"stop when v(cal_fail) > {vdd / 2}\nrun\nwrdata calibration.txt {wanted}\n.endc")
     return "\n".join(lines)
 
 
