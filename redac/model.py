@@ -43,6 +43,7 @@ class Parameters:
     sink_amps: float
     trip_volts: float
     tdel: float
+    offset: float = 0.0                 # every read, from the release kick
     bit_error: np.ndarray = field(default_factory=lambda: np.zeros(frames.BITS))
     chain: np.ndarray = field(default_factory=lambda: np.array([1.0, 0.0]))
     chain_span: tuple = (0.0, 10.0)
@@ -91,11 +92,13 @@ def convert(codes, trim, parameters, start=0.0):
     volts = np.full(codes.shape, float(start))
     volts = relax(volts, 0.0, frames.CLEAR * period, tau, parameters)
     for bit in range(frames.BITS):
-        volts = relax(volts, vdd * ((codes >> bit) & 1), period, tau, parameters)
+        # the last bit stays on the driver up to the release
+        periods = frames.RELEASE - frames.CLEAR - bit if bit == frames.BITS - 1 else 1
+        volts = relax(volts, vdd * ((codes >> bit) & 1), periods * period, tau, parameters)
     volts = relax(volts, 0.0, parameters.tdel, tau, parameters)
     hold = (frames.PERIODS - 0.6 - frames.RELEASE) * period - parameters.tdel
     read = leak(volts, hold, parameters, capacitance)
-    read = read + (((codes[:, None] >> np.arange(frames.BITS)) & 1) @ parameters.bit_error)
+    read = read + parameters.offset + (((codes[:, None] >> np.arange(frames.BITS)) & 1) @ parameters.bit_error)
     end = leak(read, 0.6 * period, parameters, capacitance)
     return read, end
 
@@ -291,12 +294,14 @@ def fit_bank(taus, trims=FIT_TRIMS):
 
 
 def fit_bits(measured, codes, trim, parameters):
-    """Each code bit's level error: the single-bit conversion on transistors less the model's.
+    """The offset of every read (code 0) and each code bit's level error beyond it: the single-bit conversions
+    on transistors less the model's.
 
     measured maps each code of the sequence codes, converted in that order at trim, to its node level."""
-    model = sequence(codes, trim, replace(parameters, bit_error=np.zeros(frames.BITS)), codes_only=True)
-    model = dict(zip(codes, model))
-    return np.array([measured[code] - model[code] for code in BIT_CODES])
+    bare = replace(parameters, offset=0.0, bit_error=np.zeros(frames.BITS))
+    model = dict(zip(codes, sequence(codes, trim, bare, codes_only=True)))
+    offset = measured[0] - model[0]
+    return offset, np.array([measured[code] - model[code] - offset for code in BIT_CODES])
 
 
 def fit_chain(node, output, vdd):
@@ -574,14 +579,18 @@ def main():
     print(f"first search on the fitted bank: trim {first}")
 
     # every code bit's own weight, and the chain, at that trim
-    codes = BIT_CODES + (511, 513) + CHAIN_FIT_CODES
+    codes = (0,) + BIT_CODES + (511, 513) + CHAIN_FIT_CODES
     single = trimmed_codes(bench, "bits", first, vdd, codes)
-    ratio = np.array([single["after"][code] / single["before"][code] for code in (512, 1023)])
-    parameters.tdel = float(-parameters.tau(first) * np.log(np.mean(ratio)))
+    # the release kick is the same for both codes, so T_del comes from their difference
+    before, after = single["before"], single["after"]
+    gain = (after[1023] - after[512]) / (before[1023] - before[512])
+    if not 0 < gain < 1:
+        raise ngspice.SimulationError(f"the node does not fall during T_del (gain {gain:.4f})")
+    parameters.tdel = float(-parameters.tau(first) * np.log(gain))
     parameters.chain, parameters.chain_span = fit_chain(list(single["node"].values()),
                                                          list(single["held"].values()), vdd)
     for _ in range(4):
-        parameters.bit_error = fit_bits(single["node"], (0,) + codes, first, parameters)
+        parameters.offset, parameters.bit_error = fit_bits(single["node"], (0,) + codes, first, parameters)
         parameters = fit_time_constants(parameters, fitted)
 
     trim = search(parameters, rng)
@@ -601,6 +610,7 @@ def main():
     print(f"fixed_tau_ns = {parameters.fixed_tau * 1e9:.4f}")
     print(f"tau_at_trim_ns = {parameters.tau(trim) * 1e9:.4f}")
     print(f"tdel_ns = {parameters.tdel * 1e9:.3f}")
+    print(f"offset_mv = {parameters.offset * 1e3:.4f}")
     print(f"trip_v = {parameters.trip_volts:.4f}")
     print(f"sink_na = {parameters.sink_amps * 1e9:.3f}")
     print(f"model_trim_code = {trim}")

@@ -106,6 +106,11 @@ def test_fit_tau_recovers_a_known_time_constant():
     assert model.fit_tau(low, high, 0, ideal()) == pytest.approx(TAU * 1.013, rel=1e-6)
 
 
+def test_an_offset_leaves_inl_alone():
+    figures = model.sine_figures(0, ideal(offset=-2e-3), np.random.default_rng(1))
+    assert figures["inl_lsb"] < 1e-3
+
+
 def test_fit_bank_recovers_known_weights():
     parameters = with_bank()
     taus = [parameters.tau(trim) for trim in model.FIT_TRIMS]
@@ -118,8 +123,11 @@ def test_fit_bits_recovers_a_bit_error():
     errors = np.zeros(10)
     errors[9], errors[3] = 2e-3, -0.5e-3
     codes = (0,) + model.BIT_CODES
-    measured = dict(zip(codes, model.sequence(codes, 0, ideal(bit_error=errors), codes_only=True)))
-    assert np.allclose(model.fit_bits(measured, codes, 0, ideal()), errors, atol=1e-7)
+    truth = ideal(bit_error=errors, offset=-1.5e-3)
+    measured = dict(zip(codes, model.sequence(codes, 0, truth, codes_only=True)))
+    offset, found = model.fit_bits(measured, codes, 0, ideal())
+    assert offset == pytest.approx(-1.5e-3, abs=1e-6)
+    assert np.allclose(found, errors, atol=1e-6)
 
 
 def test_crossing_jitter_scales_with_the_noise():
