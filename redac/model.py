@@ -589,9 +589,11 @@ def main():
     parameters.tdel = float(-parameters.tau(first) * np.log(gain))
     parameters.chain, parameters.chain_span = fit_chain(list(single["node"].values()),
                                                          list(single["held"].values()), vdd)
-    for _ in range(4):
-        parameters.offset, parameters.bit_error = fit_bits(single["node"], (0,) + codes, first, parameters)
-        parameters = fit_time_constants(parameters, fitted)
+    # At one trim the bits' errors and the time constant trade against each other, so the time constants are
+    # fitted with the release offset alone and each bit's error is what is left at that trim.
+    parameters.offset, _ = fit_bits(single["node"], (0,) + codes, first, parameters)
+    parameters = fit_time_constants(parameters, fitted)
+    parameters.offset, parameters.bit_error = fit_bits(single["node"], (0,) + codes, first, parameters)
 
     trim = search(parameters, rng)
     check_codes = (511, 512, 513) + CHAIN_CODES_MODEL
