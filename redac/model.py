@@ -373,7 +373,7 @@ def conversion_deck(codes, trims, vdd):
 
 
 def node_deck(vdd, volts, trim):
-    """The released node forced by a source: its capacitance (AC), leakage (DC) and the sink's current."""
+    """The node forced by a source: its capacitance (AC), leakage once released (DC) and the sink's current."""
     lines = [function.hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}", f"Vnode node 0 dc {vdd / 2} ac 1",
              f"Vhold hold 0 dc {vdd / 2}"]
     lines += function.digital("bit", "bit", "0")
@@ -387,10 +387,12 @@ def node_deck(vdd, volts, trim):
                  + " comp_q node hold vout redac_analog")
     lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
     control = ["set num_threads=1"]
+    # The capacitance is taken with the driver holding its side of R low, because while a code converts the
+    # driver's own junctions hang on the driven end and never load the node; leakage is taken released.
     for index, level in enumerate(volts):
-        control += [f"alter vnode dc = {level:.6f}", "ac lin 1 10k 10k",
+        control += [f"alter vnode dc = {level:.6f}", "alter vrel dc = 0", "ac lin 1 10k 10k",
                     f"let cnode{index} = -imag(i(vnode)) / (2 * pi * 1e4)", f"print cnode{index}",
-                    "op", f"let leak{index} = -i(vnode)", f"print leak{index}"]
+                    f"alter vrel dc = {vdd}", "op", f"let leak{index} = -i(vnode)", f"print leak{index}"]
     middle = 0.5 * vdd
     control += [f"alter vsink dc = {vdd}", f"alter vnode dc = {middle:.6f}", "op", "let sinking = -i(vnode)",
                 "print sinking"]
