@@ -37,3 +37,9 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Reset removal under margin.** With a 0.1 ns hold margin the clk_bit-domain reset's removal came out at 0.07 ns after final extraction, because the flow repairs from the global-route estimate (0.12 ns). A 0.2 ns margin inserts 53 hold buffers and gives 0.19 ns.
 - **Search clock power.** The successive-approximation search's registers on the free-running clk_bit added 1.5 uW on VDDD (power bench, tt, schematic), over the logic's 3 uW line of the budget. Their clock is now gated so it runs only when a trim code is staged: 2.45 uW.
 - **Crossings on the extracted core.** Rerun with the drawn core, the crossings met 90 of 94 figures: the chain history rose to 0.29 to 0.44 LSB at three crossings (0.18 LSB at most before the core was drawn) and the first follower's phase margin fell to 59.98 deg at one. Both are on the pending list; the trim search stayed inside the bank at both RC extremes (3891 and 151).
+- **Release kick in the model's fits.** The driver's release kick puts -1.4 to -1.9 mV on every read of the node, which biased the model's time-constant fit and its T_del estimate. The model fits an offset from code 0.
+- **Node C(V) with the driver released.** Measured that way it held the driver's own junctions, which never load the node while a code converts. It is measured with the driver holding its end of R low.
+- **Per-bit errors against the time constant.** At a single trim they trade against each other, and iterating them drifted. The time constants are fitted with the offset alone.
+- **DC sweeps of the whole analog deck.** At 1 mV steps they cost about 8 CPU-minutes in gmin stepping. The model takes the trip point from the comparator alone.
+- **.noise without an AC source.** ngspice aborted the noise run when its input source had no AC value.
+- **Model agreement, attempts.** The model's mid-code step against the transistors' (model bench through signoff sim, extracted core), limit 0.25 LSB: (1) first fit of time constant and bank weights: not met at ff_hot; (2) release offset fitted apart from the code bits' errors: 0.04 LSB at ss_cold, 0.70 at ff_hot; (3) time constants fitted with the offset alone and node C(V) with the driver holding: 0.02 at tt, 0.29 at ss_cold, 0.50 at ff_hot. The small bank bits are fitted at trims 0 and 1<<j, far from the trim the search picks, and at ff_hot the single-bit levels miss V(511) by 0.35 LSB, an edge error that per-bit weights cannot hold.
