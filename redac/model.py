@@ -22,6 +22,7 @@ SINE_LOW, SINE_HIGH, SINE_HZ, SINE_VDD = 0.25, 1.30, 800.0, 1.62
 SAMPLE_RATE = 1.0 / frames.frame_length()
 RECORD = 2000
 FIT_TRIMS = (0,) + tuple(1 << bit for bit in range(function.TRIM_BITS))
+LOCAL_BITS = 6
 BIT_CODES = tuple(1 << bit for bit in range(frames.BITS))
 CHAIN_FIT_CODES = (160, 384, 640, 768, 832, 896, 1023)
 MAJORITY_BITS = 3
@@ -293,6 +294,27 @@ def fit_bank(taus, trims=FIT_TRIMS):
     return solution[0], solution[1:]
 
 
+def local_trims(trim):
+    """The trim and the trim with each of the lowest bank bits flipped."""
+    return (trim,) + tuple(trim ^ 1 << bit for bit in range(LOCAL_BITS))
+
+
+def refit_low_bank(taus, trims, fixed_tau, bank_tau):
+    """Fixed time constant and the lowest bank bits from time constants around one trim, the higher bits kept.
+
+    A low bit fitted against trim 0 is a difference of two time constants far apart, lost in their errors,
+    so it is taken instead where the search ends."""
+    taus, bank_tau = np.asarray(taus, float), np.array(bank_tau, float)
+    bits = np.array([[(trim >> bit) & 1 for bit in range(len(bank_tau))] for trim in trims], float)
+    rest = taus - bits[:, LOCAL_BITS:] @ bank_tau[LOCAL_BITS:]
+    design = np.column_stack([np.ones(len(trims)), bits[:, :LOCAL_BITS]])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError(f"trims {trims} do not separate the lowest {LOCAL_BITS} bank bits")
+    solution, *_ = np.linalg.lstsq(design, rest, rcond=None)
+    bank_tau[:LOCAL_BITS] = solution[1:]
+    return solution[0], bank_tau
+
+
 def fit_bits(measured, codes, trim, parameters):
     """The offset of every read (code 0) and each code bit's level error beyond it: the single-bit conversions
     on transistors less the model's.
@@ -485,15 +507,15 @@ class Bench:
                 for key in ("node", "held", "before", "after")}
 
 
-def fit_trims(bench, vdd):
+def fit_trims(bench, vdd, fit=FIT_TRIMS, name="fit_trims"):
     """V(511) and V(512) at each fit trim, one deck, each trim after a code-0 frame."""
-    codes, trims = [0], [FIT_TRIMS[0]]
-    for index, trim in enumerate(FIT_TRIMS):
+    codes, trims = [0], [fit[0]]
+    for trim in fit:
         codes += [511, 512, 0]
         trims += [trim, trim, trim]
-    found = bench.conversions("fit_trims", codes, trims, vdd)
+    found = bench.conversions(name, codes, trims, vdd)
     node = found["node"]
-    return [(node[1 + 3 * index], node[2 + 3 * index]) for index in range(len(FIT_TRIMS))]
+    return [(node[1 + 3 * index], node[2 + 3 * index]) for index in range(len(fit))]
 
 
 def trimmed_codes(bench, name, trim, vdd, codes):
@@ -560,9 +582,16 @@ def measure_parameters(bench, vdd, temperature, rng):
     return parameters
 
 
-def fit_time_constants(parameters, fitted):
+def fit_time_constants(parameters, fitted, local=None):
+    """The bank from the fit trims, then its lowest bits again from local, (trims, levels) around the first
+    search's trim."""
     taus = [fit_tau(low, high, trim, parameters) for trim, (low, high) in zip(FIT_TRIMS, fitted)]
     parameters.fixed_tau, parameters.bank_tau = fit_bank(taus)
+    if local is not None:
+        trims, levels = local
+        taus = [fit_tau(low, high, trim, parameters) for trim, (low, high) in zip(trims, levels)]
+        parameters.fixed_tau, parameters.bank_tau = refit_low_bank(taus, trims, parameters.fixed_tau,
+                                                                   parameters.bank_tau)
     return parameters
 
 
@@ -579,6 +608,8 @@ def main():
     parameters = fit_time_constants(parameters, fitted)
     first = search(parameters, rng, noisy=False)
     print(f"first search on the fitted bank: trim {first}")
+    around = local_trims(first)
+    local = (around, fit_trims(bench, vdd, around, "local_trims"))
 
     # every code bit's own weight, and the chain, at that trim
     codes = (0,) + BIT_CODES + (511, 513) + CHAIN_FIT_CODES
@@ -592,10 +623,16 @@ def main():
     parameters.chain, parameters.chain_span = fit_chain(list(single["node"].values()),
                                                          list(single["held"].values()), vdd)
     # At one trim the bits' errors and the time constant trade against each other, so the time constants are
-    # fitted with the release offset alone and each bit's error is what is left at that trim.
+    # fitted with the release offset alone and each bit's error is what is left at that trim. The single bits
+    # do not add up to V(511), so the time constants around that trim are fitted once more with the bits'
+    # errors in place, which keeps V(511) / V(512) where the transistors have it.
     parameters.offset, _ = fit_bits(single["node"], (0,) + codes, first, parameters)
-    parameters = fit_time_constants(parameters, fitted)
+    parameters = fit_time_constants(parameters, fitted, local)
     parameters.offset, parameters.bit_error = fit_bits(single["node"], (0,) + codes, first, parameters)
+    trims, levels = local
+    taus = [fit_tau(low, high, trim, parameters) for trim, (low, high) in zip(trims, levels)]
+    parameters.fixed_tau, parameters.bank_tau = refit_low_bank(taus, trims, parameters.fixed_tau,
+                                                               parameters.bank_tau)
 
     trim = search(parameters, rng)
     check_codes = (511, 512, 513) + CHAIN_CODES_MODEL
@@ -607,8 +644,8 @@ def main():
     print(f"node step at trim {trim}: model {(model_node[1] - model_node[0]) / (vdd / 1024):.4f} LSB, "
           f"transistors {transistor_node_step:.4f} LSB")
 
-    for index, trial in enumerate(FIT_TRIMS):
-        print(f"fit trim {trial:4d}: V(511) {fitted[index][0]:.6f} V, V(512) {fitted[index][1]:.6f} V")
+    for trial, (low, high) in list(zip(FIT_TRIMS, fitted)) + list(zip(*local)):
+        print(f"fit trim {trial:4d}: V(511) {low:.6f} V, V(512) {high:.6f} V")
     print("bank time constants, ns: " + " ".join(f"{value * 1e9:.3f}" for value in parameters.bank_tau))
     print("code bit errors, LSB: " + " ".join(f"{value / (vdd / 1024):+.3f}" for value in parameters.bit_error))
     print(f"fixed_tau_ns = {parameters.fixed_tau * 1e9:.4f}")

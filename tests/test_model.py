@@ -119,6 +119,25 @@ def test_fit_bank_recovers_known_weights():
     assert np.allclose(bank, parameters.bank_tau)
 
 
+def test_refit_low_bank_recovers_low_bits_and_keeps_the_rest():
+    truth = with_bank()
+    trims = model.local_trims(1591)
+    assert trims[:3] == (1591, 1590, 1589)
+    taus = [truth.tau(trim) for trim in trims]
+    guess = truth.bank_tau.copy()
+    guess[:model.LOCAL_BITS] *= 2.0
+    fixed, bank = model.refit_low_bank(taus, trims, truth.fixed_tau * 0.9, guess)
+    assert fixed == pytest.approx(truth.fixed_tau, rel=1e-9)
+    assert np.allclose(bank, truth.bank_tau, rtol=1e-6)
+    assert np.all(guess[:model.LOCAL_BITS] == 2.0 * truth.bank_tau[:model.LOCAL_BITS])
+
+
+def test_refit_low_bank_refuses_trims_that_miss_a_bit():
+    trims = model.local_trims(1591)[:-1] + (1591,)
+    with pytest.raises(ValueError):
+        model.refit_low_bank(np.ones(len(trims)), trims, 1.0, np.ones(12))
+
+
 def test_fit_bits_recovers_a_bit_error():
     errors = np.zeros(10)
     errors[9], errors[3] = 2e-3, -0.5e-3
