@@ -249,8 +249,11 @@ def inl(levels, low, high):
     return fit.worst(fit.endpoint_error(codes, span) / lsb)
 
 
-def sine_figures(trim, parameters, rng, samples=RECORD):
-    """inl_lsb, sinad_db and sfdr_db of the held output for the 0.8 kHz sine."""
+def sine_figures(trim, parameters, rng, samples=RECORD, record=None):
+    """inl_lsb, sinad_db and sfdr_db of the held output for the 0.8 kHz sine.
+
+    With a folder as record, the held levels of every code (levels.txt) and the sine's held output
+    (sine.txt) are written there for the datasheet's plots."""
     codes = sine_codes(parameters.vdd, samples)
     static = held(static_levels(trim, parameters), parameters)
     figures = {"inl_lsb": inl(static, codes.min(), codes.max())}
@@ -260,6 +263,9 @@ def sine_figures(trim, parameters, rng, samples=RECORD):
     output = held(node, parameters) + parameters.held_noise * rng.standard_normal(samples)
     cycles = int(round(SINE_HZ * samples / SAMPLE_RATE))
     figures["sinad_db"], figures["sfdr_db"] = spectrum_figures(output, cycles)
+    if record is not None:
+        np.savetxt(Path(record) / "levels.txt", np.column_stack([np.arange(len(static)), static]), fmt="%.9g")
+        np.savetxt(Path(record) / "sine.txt", np.column_stack([codes, output]), fmt="%.9g")
     return figures
 
 
@@ -660,7 +666,7 @@ def main():
     print(f"step_error_lsb = {abs(model_step - transistor_step):.4f}")
     print(f"wrong_sign_rate = {wrong_sign_rate(trim, parameters, rng):.4f}")
     if abs(vdd - SINE_VDD) < 1e-6:
-        for name, value in sine_figures(trim, parameters, rng).items():
+        for name, value in sine_figures(trim, parameters, rng, record=folder).items():
             print(f"{name} = {value:.4f}")
     else:
         print(f"the sine is converted only at a {SINE_VDD} V supply; this run is at {vdd} V")

@@ -174,6 +174,38 @@ def plots(run, doc):
     figure.savefig(Path(doc) / "datasheet_calibration.png", dpi=80)
     plt.close(figure)
 
+    # the model's transfer and INL, and the sine's spectrum, at tt and 1.62 V
+    record = next((spec / "model").glob("tt_vdd*"), None)
+    if record is None:
+        raise DatasheetError(f"{spec / 'model'} has no run at tt and 1.62 V")
+    levels = read_columns(record / "levels.txt", 2)
+    sine = read_columns(record / "sine.txt", 2)
+    codes, held = levels[:, 0], levels[:, 1]
+    low, high = int(sine[:, 0].min()), int(sine[:, 0].max())
+    lsb = (held[high] - held[low]) / (high - low)
+    line = held[low] + (codes - low) * lsb
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    top.plot(codes, held, lw=1)
+    top.set_ylabel("held output (V)")
+    bottom.plot(codes[low:high + 1], (held - line)[low:high + 1] / lsb, lw=0.8)
+    bottom.set_ylabel("INL, endpoints (LSB)")
+    bottom.set_xlabel("code")
+    figure.tight_layout()
+    figure.savefig(Path(doc) / "datasheet_transfer.png", dpi=80)
+    plt.close(figure)
+    output = sine[:, 1] - sine[:, 1].mean()
+    power = np.abs(np.fft.rfft(output)) ** 2
+    power_db = 10 * np.log10(power / power.max() + 1e-30)
+    frequency = np.fft.rfftfreq(len(output), 10e-6)
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(frequency[1:] / 1e3, power_db[1:], lw=0.6)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dB from the carrier")
+    axis.set_ylim(-130, 5)
+    figure.tight_layout()
+    figure.savefig(Path(doc) / "datasheet_spectrum.png", dpi=80)
+    plt.close(figure)
+
     # hold droop at 85 C
     figure, axis = plt.subplots(figsize=(6, 3))
     data = read_columns(next((spec / "droop").glob("tt*")) / "droop.txt", 6)

@@ -201,3 +201,12 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice.SimulationError):
         model.main()
+
+
+def test_sine_record_for_the_datasheet(tmp_path):
+    model.sine_figures(0, ideal(), np.random.default_rng(1), record=tmp_path)
+    levels = np.loadtxt(tmp_path / "levels.txt")
+    sine = np.loadtxt(tmp_path / "sine.txt")
+    assert levels.shape == (1024, 2) and sine.shape == (model.RECORD, 2)
+    # an ideal network holds code n at about n/1024 of the supply
+    assert levels[512, 1] == pytest.approx(VDD / 2, abs=VDD / 1024 / 10)

@@ -45,6 +45,12 @@ The table is written by scripts/datasheet.py (`make datasheet`) from the spec/va
 
 The plots are drawn by scripts/datasheet.py from the same runs' bench tables.
 
+Transfer and endpoint INL over the sine's codes, and the held output's spectrum for the 0.8 kHz sine from 0.25 to 1.30 V, at tt and 1.62 V (model, with parameters from simulations of the extracted core at that corner; noise estimated from .noise):
+
+![Transfer and INL](datasheet_transfer.png)
+
+![Sine spectrum](datasheet_spectrum.png)
+
 Output chain, 16 held levels against the RC node, and their error from a straight line (chain bench, extracted core, followers from schematics):
 
 ![Output chain](datasheet_chain.png)

@@ -43,3 +43,4 @@ Every figure here is from the schematic. The first four entries come from block 
 - **DC sweeps of the whole analog deck.** At 1 mV steps they cost about 8 CPU-minutes in gmin stepping. The model takes the trip point from the comparator alone.
 - **.noise without an AC source.** ngspice aborted the noise run when its input source had no AC value.
 - **Model agreement, attempts.** The model's mid-code step against the transistors' (model bench through signoff sim, extracted core), limit 0.25 LSB: (1) first fit of time constant and bank weights: not met at ff_hot; (2) release offset fitted apart from the code bits' errors: 0.04 LSB at ss_cold, 0.70 at ff_hot; (3) time constants fitted with the offset alone and node C(V) with the driver holding: 0.02 at tt, 0.29 at ss_cold, 0.50 at ff_hot. The small bank bits are fitted at trims 0 and 1<<j, far from the trim the search picks, and at ff_hot the single-bit levels miss V(511) by 0.35 LSB, an edge error that per-bit weights cannot hold.
+- **Model agreement, fourth attempt.** The lowest six bank bits are refitted from conversions at the first search's trim with each bit flipped, and the local time constants fitted again with the bits' errors in place: 0.085 LSB at tt, 0.018 at ss_cold and 0.022 at ff_hot (model bench through signoff sim, extracted core), all within the 0.25 limit. A model of the driver's rise and fall edge errors with a gain term made ff_hot worse (0.70 LSB) and was left out.
