@@ -10,6 +10,6 @@ The calibration search is checked three ways. Only the first two run in CI.
 
 ## make calibration
 
-The run was started at tt at 23:24 UTC on 2026-12-22 with a stop where cal_done or cal_fail rises. After 70 minutes of CPU on one thread it had not finished, and it was still running when this was written: no trim code, step count or search time is recorded from it yet. A first start without the stop, which would have run the whole 12 ms window, was ended after 43 minutes of CPU, because at the function bench's rate (145 us of the whole circuit in 197 s) the window needs several hours.
+The run was started at tt at 23:24 UTC on 2026-12-22 with a stop where cal_done or cal_fail rises. After 1 h 49 min of CPU on one thread (at 01:16 UTC on 2026-12-23, part of it beside the CI run) it had not finished, and it was still running when this was written: no trim code, step count or search time is recorded from it yet. A first start without the stop, which would have run the whole 12 ms window, was ended after 43 minutes of CPU, because at the function bench's rate (145 us of the whole circuit in 197 s) the window needs several hours.
 
 The logic's own bench puts a search at 18 steps, 1.3 to 7.1 ms around its behavioural node and 19.4 ms at most with every discharge capped (RTL in Icarus), so the transistor run needs of the order of two to five hours of one core at tt.
