@@ -44,3 +44,4 @@ Every figure here is from the schematic. The first four entries come from block 
 - **.noise without an AC source.** ngspice aborted the noise run when its input source had no AC value.
 - **Model agreement, attempts.** The model's mid-code step against the transistors' (model bench through signoff sim, extracted core), limit 0.25 LSB: (1) first fit of time constant and bank weights: not met at ff_hot; (2) release offset fitted apart from the code bits' errors: 0.04 LSB at ss_cold, 0.70 at ff_hot; (3) time constants fitted with the offset alone and node C(V) with the driver holding: 0.02 at tt, 0.29 at ss_cold, 0.50 at ff_hot. The small bank bits are fitted at trims 0 and 1<<j, far from the trim the search picks, and at ff_hot the single-bit levels miss V(511) by 0.35 LSB, an edge error that per-bit weights cannot hold.
 - **Model agreement, fourth attempt.** The lowest six bank bits are refitted from conversions at the first search's trim with each bit flipped, and the local time constants fitted again with the bits' errors in place: 0.085 LSB at tt, 0.018 at ss_cold and 0.022 at ff_hot (model bench through signoff sim, extracted core), all within the 0.25 limit. A model of the driver's rise and fall edge errors with a gain term made ff_hot worse (0.70 LSB) and was left out.
+- **Drawing slips caught by DRC.** Met while drawing the blocks, each fixed in its script: bank bottom-plate tabs within 1.34 um of another capm (capm.11), shortened to 0.62 um; via centres rounded differently from their tabs left met3 slivers, so every via centre is snapped to 0.01 um; Magic's via sizes include the metal surround, so via2 is drawn 0.28 um and via3 0.32 um; a via stack's met3 pad under 0.24 um2 (met3.6), made 0.5 um square; an n-well shorter than its tallest device (nwell.2a), made as tall; ring straps ending 0.015 um past their contacts (met1.4/met1.5), extended to 0.075 um; a `load` that read a saved cell and drew over it, so each block clears its cell first.
