@@ -32,10 +32,18 @@ test: all pytest logic-test
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
-# The whole calibration search once at tt on the transistors with the logic, outside CI (hours of CPU);
-# its figures are recorded in doc/calibration.md
+# The whole calibration search once on the transistors with the logic, outside CI (hours of CPU), at each
+# corner on its own core. CALIBRATION_LIMIT_MINUTES bounds each run; a run stopped there prints how far its
+# search got. The figures are recorded in doc/calibration.md.
+CALIBRATION_CORNERS ?= tt ss_cold ff_hot
+CALIBRATION_LIMIT_MINUTES ?= 240
+export CALIBRATION_LIMIT_MINUTES
 calibration: all
-	$(SIGNOFF) sim signoff/redac.toml calibration --corner tt -j 1 --out build/calibration
+	@for corner in $(CALIBRATION_CORNERS); do \
+	  $(SIGNOFF) sim signoff/redac.toml calibration --corner $$corner -j 1 --out build/calibration_$$corner \
+	    > build/calibration_$$corner.log 2>&1 & \
+	done; wait; \
+	for corner in $(CALIBRATION_CORNERS); do echo "$$corner:"; tail -n 5 build/calibration_$$corner.log; done
 
 # doc/datasheet.md's rows and its plots, from the last signoff run of each configuration
 datasheet:

@@ -1,29 +1,40 @@
 .subckt redac_sample VDDA VSS samp in hold vout
 
-* GATE DRIVE
-Xi1n sb samp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xi1p sb samp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xi2n sd sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xi2p sd sb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PHASE GENERATOR
+* gn and gp drive the outer and inner gates, mn and mp the middle-node drive. gn rises only once
+* mp has risen through two delay cells, and mn only once x, the inverse of gp, has fallen through
+* two, so the middle-node drive and the switch's gates are never on together; one delay cell
+* left 0.25 ns between them at ff_hot
+Xand samp mpd VSS VSS VDDA VDDA gn sky130_fd_sc_hd__and2_1
+Xinvg gn VSS VSS VDDA VDDA gp sky130_fd_sc_hd__inv_1
+Xinvx gp VSS VSS VDDA VDDA x sky130_fd_sc_hd__inv_1
+Xdlyx1 x VSS VSS VDDA VDDA xd1 sky130_fd_sc_hd__dlygate4sd3_1
+Xdlyx2 xd1 VSS VSS VDDA VDDA xd sky130_fd_sc_hd__dlygate4sd3_1
+Xnor samp xd VSS VSS VDDA VDDA mn sky130_fd_sc_hd__nor2_1
+Xinvm mn VSS VSS VDDA VDDA mp sky130_fd_sc_hd__inv_1
+Xdlym1 mp VSS VSS VDDA VDDA mpd1 sky130_fd_sc_hd__dlygate4sd3_1
+Xdlym2 mpd1 VSS VSS VDDA VDDA mpd sky130_fd_sc_hd__dlygate4sd3_1
 
 * OUTER GATE
 * lvt 0.84: conducts across 0..VDD at ss_cold, and 0.42 dummies stay in their bin
-Xon in sd mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xop in sb mid VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PMOS L = 1: with in 12 mV under VDDA its off drive is 12 mV, and it leaks 3.7 nA into mid at
+* ff 85 C where L = 0.35 leaked 290 nA
+Xon in gn mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xop in gp mid VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * INNER GATE
-Xhn mid sd hold VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xhp mid sb hold VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhn mid gn hold VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhp mid gp hold VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DUMMIES
 * half size, driven in antiphase, take back the inner gate's channel charge
-Xdn hold sb hold VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdp hold sd hold VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdn hold gp hold VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdp hold gn hold VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MIDDLE NODE DRIVE
 * on in hold, so the inner gate sees the few millivolts between hold and vout
-Xmn vout sb mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmp vout sd mid VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn vout mn mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmp vout mp mid VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD CAPACITOR
 * 22.4 x 22.4: 1 pF

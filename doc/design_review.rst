@@ -30,7 +30,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - The model's INL must include the output chain
      - A
      - Budget re-split, chain transfer applied in the model
-     - model_inl (model not built yet)
+     - model_inl at every corner, with the chain's transfer at 1.62 V applied
    * - R5
      - Driver leakage into the held node
      - B
@@ -65,7 +65,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - Model RC must be within 355 ppm
      - A
      - Model fits RC and bank weights on the function bench's netlist
-     - model_agreement (model not built yet)
+     - model_agreement at every corner
    * - R12
      - First follower settling and phase margin
      - B
@@ -75,17 +75,17 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - Comparator noise against the calibration signal
      - B
      - First stage loaded to about 100 fF
-     - .noise of comparator and sink for the model (not built yet)
+     - .noise of comparator and sink in the model bench, which prints the wrong-sign rate; the comparator bench and the model's .noise deck still disagree (comparator_noise on the pending list)
    * - Case 1
      - A short T_del leaves the resistor's distributed charge as a single-bit error that the model cannot see
      - B
-     - T_del from an RC one-shot of the network's own poly and MIM, at least 14 ns at every corner. The model's per-bit weights from single-bit conversions are not built yet and are on the pending list
+     - T_del from an RC one-shot of the network's own poly and MIM, at least 14 ns at every corner. The model takes per-bit weights from single-bit conversions
      - tdel row of the driver bench at every corner and at the crossings
    * - Case 2
      - Model rows at 1.62 V would use a chain transfer taken at the corner's own supply
      - A
      - The model must take the chain transfer at 1.62 V at each corner
-     - model not built yet (pending)
+     - the model bench takes the chain's transfer at 1.62 V at each corner (model_inl, model_sinad)
    * - Case 3
      - clk_cal stopping mid-discharge leaves the sink on
      - B
@@ -204,3 +204,94 @@ Review of the drawn core
      - B
      - Dummies drawn at half width, mirrored with the inner gate about the hold capacitor's centre line
      - planted fault sample_dummies_full_size, caught by lvs
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design (every row met, core drawn and extracted) was read again at its netlists, benches and waveforms, with probes added to the droop bench. The findings below are what the rows did not see.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The next conversion takes buf within 12 mV of VDDA, the sampling switch's lvt outer PMOS (0.84/0.35) then leaks up to 140 nA into the middle node, which the hold-phase drive ties to vout; vout moved 1.5 LSB at ff_hot and 85 C while the hold capacitor moved 8 uV
+     - A
+     - Outer PMOS lengthened, so its leakage into the middle node stays under 15 nA with buf at either rail
+     - held_output_steady at every corner at 85 C and at 1.62 V and 1.98 V (held bench); switch_leakage (switch_leak bench); the droop bench reads the worse of hold and vout
+   * - R26
+     - The function bench read each held level during the next conversion, so its figures carried the successor's disturbance (trim_change_lsb, 1.6 LSB at ff_hot)
+     - A
+     - Each held level is read at a stated instant of its hold with its successor code controlled
+     - midcode_successor (function bench), the held mid-code step with successors 0 and 1023 at every corner
+   * - R27
+     - The middle-node drive shared the switch's gate signals and overlapped the inner gates by an inverter delay on both edges
+     - B
+     - A local non-overlap generator gives the middle-node drive its own phases
+     - switch_phase_gap (phases bench) at every corner; chain_history at the corners and the crossings
+   * - R28
+     - A calibration leaves vout unrefreshed for 7 to 20 ms, 8 to 24 LSB of droop at ff_hot and 85 C
+     - A
+     - A recalibration puts the trim in use back and refreshes the user's code before every trial conversion
+     - the recalibration logic with its logic bench cases and the recal_hold row, which follow this work (recalibration on the pending list)
+   * - R29
+     - No bench covered codes outside the rated range or what they do to the next level
+     - B
+     - The datasheet states the rated range; codes 0 and 1023 are shown monotonic and harmless to the next level
+     - range_ends (range bench) at every corner
+   * - R30
+     - The model's held noise (711 uV rms at tt) holds SINAD 4 to 6 dB under the quantisation limit
+     - B
+     - The first follower's sampled noise comes down with a larger Miller capacitance, and the model takes the second follower's noise in band
+     - the noise work that follows the recalibration (held_noise on the pending list); the datasheet's output noise from the supply bench in the meantime
+   * - R31
+     - Magic counts met4 over met3 inside every MIM on top of the kit's device model, and the fixed capacitor was sized on that extraction
+     - B
+     - The extra capacitance is a tool artifact (the tech file orders the MIM plane outside the metal stack, so nothing shields met4 from met3 there); the bank's headroom is checked with and without it
+     - the function bench at the passive crossings, trim codes in doc/crossings.md; mim_overlap_extraction and bank_headroom on the pending list
+   * - R32
+     - The chain's offset and gain error, several LSB across the mismatch run, were not stated
+     - C
+     - The datasheet states them with their spread, and the held output's supply rejection
+     - chain bench mismatch run (chain_linearity_mismatch); held_psrr (supply bench)
+
+Review of the next-phase plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - Refreshing between search steps leaves gaps up to 1.08 ms, and a timer-placed refresh shifts q by about 1.7 counts
+     - A
+     - A code-0 frame, a refresh and a code-0 frame before every trial conversion, and a watchdog just above the discharge cap
+     - the recalibration logic bench cases and calsign with and without refresh frames, which follow this work (recalibration on the pending list)
+   * - R34
+     - The hold leakage budget covered 10 us at 1.3 V, while the inner gate sees the second follower's offset and leaks most at the ends of the range
+     - A
+     - Droop read at 0.2 V, 1.3 V and VDD - 0.3 V, the worse of hold and vout, and over the mismatch run
+     - hold_droop (droop bench, three levels) and hold_droop_mismatch (10 samples at tt and 85 C)
+   * - R35
+     - The leakage budget used the second follower's DC output impedance; over the hold it is about 20 kohm
+     - A
+     - About 15 nA into the middle node at ff_hot and 85 C with buf at either rail
+     - switch_leakage (switch_leak bench at 1.62 V and 1.98 V); middle_node_injection (inject bench), the vout move for a 15 nA step at ff_hot
+   * - R36
+     - A reset during a recalibration clears the bank at once and moves vout by about 120 LSB
+     - B
+     - After reset the switch stays open until a trim_load or a calibration ends; the bank register changes only after a code-0 frame
+     - the reset cases of the recalibration logic bench, which follow this work (recalibration on the pending list)
+   * - R37
+     - The transistor calibration run does not fit a session unplanned
+     - B
+     - Started first, in the background, one corner a core, with a time limit from a measured step
+     - doc/calibration.md records each run and its trim code beside the function bench's

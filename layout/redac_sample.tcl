@@ -1,13 +1,18 @@
-# redac_sample: T-switch sample-and-hold (cells/redac_sample.spice)
+# redac_sample: T-switch sample-and-hold with its phase generator (cells/redac_sample.spice)
 #
-# Six columns, each an NMOS (lower row) over a PMOS (upper row) sharing its two stripe nets:
-#   C1 samp inverter, C2 second inverter, C3 inner gate (mid | hold), C4 dummies (hold),
-#   C5 outer gate (in | mid), C6 middle-node drive (vout | mid)
-# The hold capacitor sits above. Its vertical centre line runs between C3 and C4: the inner
-# gate and its dummies are mirror images about it (the gate's hold stripe and the dummies'
-# inner stripe at equal distance), and one hold line on that centre line goes up to the plate.
-# Source and drain nets run on met2 tracks in the channel between the rows; gate buses sb and
-# sd run on met2 below the NMOS row and above the PMOS row. All sizes in um.
+# Bottom to top:
+#   y 0.4 to 3.6   one row of kit cells, the phase generator, flipped so that VPWR is at the bottom
+#                  and VGND at the top, next to the switch's NMOS rings that tie to it
+#   y 4 to 16.8    the switch: four columns, each an NMOS (lower row) under a PMOS (upper row)
+#                  sharing its two stripe nets: inner gate (mid | hold), dummies (hold),
+#                  outer gate (in | mid), middle-node drive (vout | mid)
+#   above          the hold capacitor
+# The capacitor's vertical centre line runs between the inner gate and the dummies: the inner gate and its dummies
+# are mirror images about it (the gate's hold stripe and the dummies' inner stripe at equal
+# distance), and one hold line on that centre line goes up to the plate.
+# Source and drain nets run on met2 tracks in the channel between the rows; the gate buses run
+# on met2 below the NMOS row and above the PMOS row, fed from the kit cells by met2 risers and
+# met1 connectors left of the inner gate. The generator's long nets run on met3 over its row. All sizes in um.
 
 proc smp_box {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -17,6 +22,12 @@ proc smp_box {layer x1 y1 x2 y2} {
 proc smp_sq {layer x y s} {
     set h [expr {$s / 2.0}]
     smp_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# li to met1
+proc smp_mcon {x y} {
+    smp_sq metal1 $x $y 0.29
+    smp_sq mcon $x $y 0.17
 }
 
 proc smp_via1 {x y} {
@@ -46,6 +57,26 @@ proc smp_m2h {y x1 x2} {
     smp_box metal2 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.15}]
 }
 
+# Horizontal met1 0.29 wide, to run between the kit cells' pin pads
+proc smp_m1h {y x1 x2} {
+    smp_box metal1 [expr {min($x1, $x2) - 0.145}] [expr {$y - 0.145}] [expr {max($x1, $x2) + 0.145}] [expr {$y + 0.145}]
+}
+
+# Vertical met2 0.2 wide, horizontal met3 0.3 wide
+proc smp_m2v {x y1 y2} {
+    smp_box metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
+
+proc smp_m3h {y x1 x2} {
+    smp_box metal3 [expr {min($x1, $x2) - 0.25}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.25}] [expr {$y + 0.15}]
+}
+
+# li pin of a kit cell up to met2
+proc smp_pinstack {x y} {
+    smp_mcon $x $y
+    smp_via1 $x $y
+}
+
 proc smp_device {top inst x y device args} {
     load smp_scratch_$inst
     box 0 0 0 0
@@ -58,6 +89,22 @@ proc smp_device {top inst x y device args} {
     select clear
 }
 
+# a kit cell with its lower-left corner at (x, y), flipped upside down
+proc smp_cell {top def inst x y} {
+    load $top
+    box 0 0 0 0
+    getcell $def child 0 0 parent ${x}um ${y}um
+    identify $inst
+    select cell $inst
+    upsidedown
+    select clear
+}
+
+# a kit cell's pin at dx from the cell's left edge and local height h, in the flipped row
+proc smp_kpin {inst dx h} {
+    return [list [expr {$::smp_at($inst) + $dx}] [expr {$::smp_row + 2.72 - $h}]]
+}
+
 proc smp_pin {name layer x1 y1 x2 y2} {
     smp_box $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -67,31 +114,32 @@ proc smp_pin {name layer x1 y1 x2 y2} {
 
 proc draw_redac_sample {} {
     set top redac_sample
+    set sc sky130_fd_sc_hd
+    addpath $::env(PDK_ROOT)/sky130A/libs.ref/$sc/mag
     load $top
     box -1000um -1000um 1000um 1000um
     select area
     delete
     select clear
 
-    set yn 3.9 ;# NMOS row
-    set yp 9.3 ;# PMOS row
+    set yrow 0.65 ;# kit cell row, VPWR rail
+    set ::smp_row $yrow
+    set yg 3.37 ;# VGND rail
+    set yn 7.1 ;# NMOS row
+    set yp 12.5 ;# PMOS row
     set xc 14.0 ;# capacitor centre line
-    set c1 6.4
-    set c2 9.4
     set c3 [expr {$xc - 1.6}]
     set c4 [expr {$xc + 1.6}]
-    set c5 18.6
-    set c6 21.6
-    set ym 27.2
-    set xr [expr {$xc + 12.13}] ;# right edge
+    set c5 18.9
+    set c6 22.2
+    set ym 30.4
+    set xr 26.6 ;# right edge
 
     # name column nmos w pmos w l; the NMOS has its gate contact below, the PMOS above
     set cols [list \
-        Xi1 $c1 sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 1 0.15 \
-        Xi2 $c2 sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 1 0.15 \
         Xh $c3 sky130_fd_pr__nfet_01v8_lvt 0.84 sky130_fd_pr__pfet_01v8_lvt 0.84 0.35 \
         Xd $c4 sky130_fd_pr__nfet_01v8_lvt 0.42 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 \
-        Xo $c5 sky130_fd_pr__nfet_01v8_lvt 0.84 sky130_fd_pr__pfet_01v8_lvt 0.84 0.35 \
+        Xo $c5 sky130_fd_pr__nfet_01v8_lvt 0.84 sky130_fd_pr__pfet_01v8_lvt 0.84 1 \
         Xm $c6 sky130_fd_pr__nfet_01v8_lvt 0.42 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35]
     foreach {nm x nd nw pd pw pl} $cols {
         smp_device $top ${nm}n $x $yn $nd w $nw l 0.15 nf 1 topc 0
@@ -99,85 +147,204 @@ proc draw_redac_sample {} {
     }
     # 22.4 um square, 1 pF, hold on the top plate
     smp_device $top Xch $xc $ym sky130_fd_pr__cap_mim_m3_1 w 22.4 l 22.4
+
+    # PHASE GENERATOR
+    # signal order, with a tap cell at each end and one in the middle
+    set x 2.3
+    foreach {def inst} [list tapvpwrvgnd_1 Xtap1 and2_1 Xand inv_1 Xinvg inv_1 Xinvx \
+            dlygate4sd3_1 Xdlyx1 dlygate4sd3_1 Xdlyx2 tapvpwrvgnd_1 Xtap2 nor2_1 Xnor inv_1 Xinvm \
+            dlygate4sd3_1 Xdlym1 dlygate4sd3_1 Xdlym2 tapvpwrvgnd_1 Xtap3] {
+        set ::smp_at($inst) $x
+        smp_cell $top ${sc}__$def $inst $x $yrow
+        set x [expr {$x + [dict get {tapvpwrvgnd_1 0.46 and2_1 2.3 inv_1 1.38 nor2_1 1.38 dlygate4sd3_1 3.68} $def]}]
+    }
     load $top
 
-    # Generator geometry (relative to the device centre) for each column:
+    # Device geometry (relative to the device centre) for each column:
     # NMOS stripe x, stripe top, gate pad bottom; PMOS stripe x, stripe bottom, gate pad top,
     # ring strap x offset
-    array set nsx {Xi1 0.22 Xi2 0.22 Xh 0.22 Xd 0.22 Xo 0.22 Xm 0.22}
-    array set psx {Xi1 0.22 Xi2 0.22 Xh 0.32 Xd 0.32 Xo 0.32 Xm 0.32}
-    array set ntop {Xi1 0.365 Xi2 0.365 Xh 0.575 Xd 0.365 Xo 0.575 Xm 0.365}
-    array set ngp {Xi1 -0.445 Xi2 -0.445 Xh -0.655 Xd -0.445 Xo -0.655 Xm -0.445}
-    array set pbot {Xi1 -0.68 Xi2 -0.68 Xh -0.6 Xd -0.39 Xo -0.6 Xm -0.39}
-    array set pgp {Xi1 0.755 Xi2 0.755 Xh 0.675 Xd 0.465 Xo 0.675 Xm 0.465}
-    array set nrs {Xi1 0.79 Xi2 0.79 Xh 0.79 Xd 0.79 Xo 0.79 Xm 0.79}
-    array set prs {Xi1 0.79 Xi2 0.79 Xh 0.89 Xd 0.89 Xo 0.89 Xm 0.89}
-    array set colx [list Xi1 $c1 Xi2 $c2 Xh $c3 Xd $c4 Xo $c5 Xm $c6]
+    array set nsx {Xh 0.22 Xd 0.22 Xo 0.22 Xm 0.22}
+    array set psx {Xh 0.32 Xd 0.32 Xo 0.645 Xm 0.32}
+    array set ntop {Xh 0.575 Xd 0.365 Xo 0.575 Xm 0.365}
+    array set ngp {Xh -0.655 Xd -0.445 Xo -0.655 Xm -0.445}
+    array set pbot {Xh -0.6 Xd -0.39 Xo -0.6 Xm -0.39}
+    array set pgp {Xh 0.675 Xd 0.465 Xo 0.675 Xm 0.465}
+    array set nrs {Xh 0.79 Xd 0.79 Xo 0.79 Xm 0.79}
+    array set prs {Xh 0.89 Xd 0.89 Xo 1.215 Xm 0.89}
+    array set colx [list Xh $c3 Xd $c4 Xo $c5 Xm $c6]
 
-    # Rails: VSS at the bottom, VDDA above the PMOS gate buses, both out to the left edge
-    smp_box metal1 0 0.3 $xr 1.0
-    smp_box metal1 0 12.8 $xr 13.6
-    smp_pin VSS metal1 0 0.3 1.2 1.0
-    smp_pin VDDA metal1 0 12.8 1.2 13.6
+    # Rails: VDDA under the kit cells and above the PMOS gate buses, VSS on the cells' VGND
+    # rail; VSS and VDDA pins on the left edge, and a met2 riser up the left joins the two VDDA rails
+    set yv 16.4
+    smp_box metal1 1.45 [expr {$yrow - 0.3}] 26.22 [expr {$yrow + 0.3}]
+    smp_box metal1 0 [expr {$yg - 0.24}] 26.22 [expr {$yg + 0.28}]
+    smp_box metal1 0 [expr {$yv - 0.4}] $xr [expr {$yv + 0.4}]
+    smp_pin VSS metal1 0 [expr {$yg - 0.24}] 1.2 [expr {$yg + 0.28}]
+    smp_pin VDDA metal1 0 [expr {$yv - 0.4}] 1.2 [expr {$yv + 0.4}]
+    set xv 1.7
+    smp_via1 $xv $yrow
+    smp_box metal2 [expr {$xv - 0.2}] $yrow [expr {$xv + 0.2}] $yv
+    smp_via1 $xv $yv
 
     # Rings: a met1 strap on each ring's left side, NMOS down to VSS, PMOS up to VDDA
-    foreach nm {Xi1 Xi2 Xh Xd Xo Xm} {
+    foreach nm {Xh Xd Xo Xm} {
         set x $colx($nm)
         set xs [expr {$x - $nrs($nm)}]
-        smp_m1v $xs 0.65 [expr {$yn + 0.46}]
+        smp_m1v $xs $yg [expr {$yn + 0.46}]
         foreach dy {-0.3 0.3} { smp_sq mcon $xs [expr {$yn + $dy}] 0.17 }
         set xs [expr {$x - $prs($nm)}]
-        smp_m1v $xs [expr {$yp - 0.46}] 13.2
+        smp_m1v $xs [expr {$yp - 0.46}] $yv
         foreach dy {-0.3 0.3} { smp_sq mcon $xs [expr {$yp + $dy}] 0.17 }
     }
     # one n-well for the PMOS row
-    smp_box nwell [expr {$c1 - 1.055}] [expr {$yp - 1.42}] [expr {$c6 + 1.155}] [expr {$yp + 1.42}]
-
-    # Inverters: sources on the left stripe, bridged to the ring strap; drains joined straight
-    # across the channel on the right stripe
-    foreach nm {Xi1 Xi2} {
-        set x $colx($nm)
-        smp_box metal1 [expr {$x - 0.905}] [expr {$yn + 0.05}] [expr {$x - 0.105}] [expr {$yn + 0.3}]
-        smp_box metal1 [expr {$x - 0.905}] [expr {$yp - 0.3}] [expr {$x - 0.105}] [expr {$yp - 0.05}]
-        smp_m1v [expr {$x + 0.22}] [expr {$yn + 0.365}] [expr {$yp - 0.68}]
-    }
+    smp_box nwell [expr {$c3 - 1.155}] [expr {$yp - 1.42}] [expr {$c6 + 1.155}] [expr {$yp + 1.42}]
 
     # Channel tracks
-    set tmid 5.6
-    set thold 6.1
-    set tin 6.6
-    set tvout 7.1
-    # Gate buses
-    set bsb 1.5
-    set bsd 2.0
-    set tsb 11.3
-    set tsd 11.8
+    set tmid 8.8
+    set thold 9.3
+    set tin 9.8
+    set tvout 10.3
+    # Gate buses below the NMOS row and above the PMOS row
+    set bmn 4.2
+    set bgp 4.7
+    set bgn 5.2
+    set tgp 14.5 ;# and mp, further right
+    set tgn 15.0
 
-    # sb: inverter 1 output, through a connector between C1 and C2 to both sb buses
-    set xsb 7.9
-    smp_via1 [expr {$c1 + 0.22}] $tmid
-    smp_m2h $tmid [expr {$c1 + 0.22}] $xsb
-    smp_via1 $xsb $tmid
-    smp_m1v $xsb $bsb $tsb
-    smp_via1 $xsb $bsb
-    smp_via1 $xsb $tsb
-    smp_m2h $bsb $xsb $c6
-    smp_m2h $tsb $xsb $c5
-    # sd: inverter 2 output, connector between C2 and C3
-    set xsd 10.9
-    smp_via1 [expr {$c2 + 0.22}] $tmid
-    smp_m2h $tmid [expr {$c2 + 0.22}] $xsd
-    smp_via1 $xsd $tmid
-    smp_m1v $xsd $bsd $tsd
-    smp_via1 $xsd $bsd
-    smp_via1 $xsd $tsd
-    smp_m2h $bsd $xsd $c5
-    smp_m2h $tsd $xsd $c6
+    # Kit cell pins: the points on their li where the contacts go
+    set and_a [smp_kpin Xand 0.23 1.45]
+    set and_b [smp_kpin Xand 1.165 1.2]
+    set and_x [smp_kpin Xand 2.09 1.2]
+    foreach inst {Xinvg Xinvx Xinvm} {
+        set inv_a($inst) [smp_kpin $inst 0.485 1.195]
+        set inv_hi($inst) [smp_kpin $inst 0.885 1.9]
+        set inv_lo($inst) [smp_kpin $inst 0.885 0.57]
+    }
+    foreach inst {Xdlyx1 Xdlyx2 Xdlym1 Xdlym2} {
+        set dly_a($inst) [smp_kpin $inst 0.43 1.335]
+        set dly_hi($inst) [smp_kpin $inst 3.4 2.0]
+        set dly_lo($inst) [smp_kpin $inst 3.455 1.16]
+    }
+    set nor_a [smp_kpin Xnor 1.12 1.2]
+    set nor_b [smp_kpin Xnor 0.26 1.2]
+    set nor_y [smp_kpin Xnor 0.26 2.06]
+    # met3 tracks over the row
+    set msamp 0.45
+    set mmpd 1.3
+    set mmp 2.25
+
+    # samp: the pin at the bottom edge under the AND gate's A, and on met3 to the NOR's A
+    lassign $and_a xa ya
+    smp_pinstack $xa $ya
+    smp_box metal2 [expr {$xa - 0.16}] 0 [expr {$xa + 0.16}] $ya
+    smp_pin samp metal2 [expr {$xa - 0.16}] 0 [expr {$xa + 0.16}] 1.0
+    smp_via2 $xa $msamp
+    lassign $nor_a xb yb
+    smp_pinstack $xb $yb
+    smp_m2v $xb $msamp $yb
+    smp_via2 $xb $msamp
+    smp_m3h $msamp $xa $xb
+
+    # gn: AND output into the gp inverter, and up to its bus
+    lassign $and_x xa ya
+    lassign $inv_a(Xinvg) xb yb
+    smp_pinstack $xa $ya
+    smp_mcon $xb $yb
+    smp_m1h $ya $xa $xb
+    smp_m2v $xa $ya $bgn
+
+    # gp: inverter output into the x inverter, and up to its bus
+    lassign $inv_lo(Xinvg) xa ya
+    lassign $inv_a(Xinvx) xb yb
+    smp_pinstack $xa $ya
+    smp_pinstack $xb $yb
+    smp_m2h $ya $xa $xb
+    smp_m2v $xb $ya $yb
+    smp_m2v $xa $ya $bgp
+
+    # x, xd1: met1 into the next cell's A
+    foreach {from to} {Xinvx Xdlyx1 Xdlyx1 Xdlyx2} {
+        lassign [expr {$from eq "Xinvx" ? $inv_hi($from) : $dly_hi($from)}] xa ya
+        lassign $dly_a($to) xb yb
+        smp_mcon $xa $ya
+        smp_mcon $xb $yb
+        smp_m1h $ya $xa $xb
+        smp_m1v $xb $ya $yb
+    }
+
+    # xd: delay output into the NOR's B
+    lassign $dly_lo(Xdlyx2) xa ya
+    lassign $nor_b xb yb
+    smp_mcon $xa $ya
+    smp_mcon $xb $yb
+    smp_m1h $ya $xa $xb
+
+    # mn: NOR output into the mp inverter, and up to its bus
+    lassign $nor_y xa ya
+    lassign $inv_a(Xinvm) xb yb
+    smp_pinstack $xa $ya
+    smp_mcon $xb $yb
+    smp_m1h $ya $xa $xb
+    smp_m1v $xb $ya $yb
+    smp_m2v $xa $ya $bmn
+
+    # mp: inverter output into the first delay cell, and on met3 to a riser right of the drive
+    set xmp 24.6
+    lassign $inv_lo(Xinvm) xa ya
+    lassign $dly_a(Xdlym1) xb yb
+    smp_pinstack $xa $ya
+    smp_mcon $xb $yb
+    smp_m1h $ya $xa $xb
+    smp_m1v $xb $ya $yb
+    smp_m2v $xa $mmp $ya
+    smp_via2 $xa $mmp
+    smp_m3h $mmp $xa $xmp
+    smp_via2 $xmp $mmp
+    smp_m2v $xmp $mmp $bmn
+    smp_via1 $xmp $bmn
+    smp_m1v $xmp $bmn $tgp
+    smp_via1 $xmp $tgp
+    smp_m2h $tgp $c6 $xmp
+
+    # mpd1: met1 into the second delay cell
+    lassign $dly_hi(Xdlym1) xa ya
+    lassign $dly_a(Xdlym2) xb yb
+    smp_mcon $xa $ya
+    smp_mcon $xb $yb
+    smp_m1h $ya $xa $xb
+    smp_m1v $xb $ya $yb
+
+    # mpd: back along the row on met3 into the AND's B
+    lassign $dly_lo(Xdlym2) xa ya
+    lassign $and_b xb yb
+    smp_pinstack $xa $ya
+    smp_pinstack $xb $yb
+    smp_m2v $xa $mmpd $ya
+    smp_m2v $xb $mmpd $yb
+    smp_via2 $xa $mmpd
+    smp_via2 $xb $mmpd
+    smp_m3h $mmpd $xa $xb
+
+    # Gate buses: gn, gp and mn from the risers; gn and gp reach the upper buses through met1
+    # connectors left of the inner gate
+    set xgn 9.0
+    set xgp 10.0
+    smp_m2h $bgn [lindex $and_x 0] $c5
+    smp_m2h $bgp [lindex $inv_lo(Xinvg) 0] $c4
+    smp_m2h $bmn [lindex $nor_y 0] $c6
+    smp_via1 $xgn $bgn
+    smp_m1v $xgn $bgn $tgn
+    smp_via1 $xgn $tgn
+    smp_m2h $tgn $xgn $c4
+    smp_via1 $xgp $bgp
+    smp_m1v $xgp $bgp $tgp
+    smp_via1 $xgp $tgp
+    smp_m2h $tgp $xgp $c5
 
     # Gates: NMOS net, PMOS net per column (the dummies take the opposite phase of the inner gate)
-    array set ng [list Xi2 $bsb Xh $bsd Xd $bsb Xo $bsd Xm $bsb]
-    array set pg [list Xi2 $tsb Xh $tsb Xd $tsd Xo $tsb Xm $tsd]
-    foreach nm {Xi2 Xh Xd Xo Xm} {
+    array set ng [list Xh $bgn Xd $bgp Xo $bgn Xm $bmn]
+    array set pg [list Xh $tgp Xd $tgn Xo $tgp Xm $tgp]
+    foreach nm {Xh Xd Xo Xm} {
         set x $colx($nm)
         smp_m1v $x $ng($nm) [expr {$yn + $ngp($nm)}]
         smp_via1 $x $ng($nm)
@@ -185,52 +352,45 @@ proc draw_redac_sample {} {
         smp_via1 $x $pg($nm)
     }
 
-    # samp: bottom edge, up the left of C1 to both its gates
-    set xsa 4.6
-    smp_box metal2 [expr {$xsa - 0.16}] 0 [expr {$xsa + 0.16}] [expr {$tsb + 0.15}]
-    smp_pin samp metal2 [expr {$xsa - 0.16}] 0 [expr {$xsa + 0.16}] 1.0
-    smp_m2h $bsd $xsa $c1
-    smp_via1 $c1 $bsd
-    smp_m1v $c1 $bsd [expr {$yn + $ngp(Xi1)}]
-    smp_m2h $tsb $xsa $c1
-    smp_via1 $c1 $tsb
-    smp_m1v $c1 [expr {$yp + $pgp(Xi1)}] $tsb
-
     # Source and drain stripes down/up to their channel track: name left-net right-net
     foreach {nm tl tr} [list Xh $tmid $thold Xd $thold $thold Xo $tin $tmid Xm $tvout $tmid] {
         set x $colx($nm)
         foreach side {-1 1} t [list $tl $tr] {
             set xn [expr {$x + $side * $nsx($nm)}]
             set xp [expr {$x + $side * $psx($nm)}]
-            # the two stripes overlap at the track; one via on the PMOS stripe's line
+            # the two stripes meet at the track (a met1 jog where the PMOS is wider); one via
+            # on the PMOS stripe's line
             smp_m1v $xn [expr {$yn + $ntop($nm)}] [expr {$t + 0.16}]
             smp_m1v $xp [expr {$yp + $pbot($nm)}] [expr {$t - 0.16}]
+            smp_box metal1 [expr {min($xn, $xp) - 0.115}] [expr {$t - 0.16}] [expr {max($xn, $xp) + 0.115}] [expr {$t + 0.16}]
             smp_via1 $xp $t
         }
     }
-    smp_m2h $tmid [expr {$c3 - 0.32}] [expr {$c6 + 0.32}]
-    smp_m2h $thold [expr {$c3 + 0.32}] [expr {$c4 + 0.32}]
-    smp_m2h $tin [expr {$c5 - 0.32}] [expr {$xr - 0.16}]
-    smp_m2h $tvout [expr {$c6 - 0.32}] [expr {$xr - 0.16}]
+    smp_m2h $tmid [expr {$c3 - $psx(Xh)}] [expr {$c6 + $psx(Xm)}]
+    smp_m2h $thold [expr {$c3 + $psx(Xh)}] [expr {$c4 + $psx(Xd)}]
+    smp_m2h $tin [expr {$c5 - $psx(Xo)}] [expr {$xr - 0.16}]
+    smp_m2h $tvout [expr {$c6 - $psx(Xm)}] [expr {$xr - 0.16}]
     smp_pin in metal2 [expr {$xr - 1.0}] [expr {$tin - 0.16}] $xr [expr {$tin + 0.16}]
     smp_pin vout metal2 [expr {$xr - 1.0}] [expr {$tvout - 0.16}] $xr [expr {$tvout + 0.16}]
 
     # hold: one line on the centre line from the hold track to the plate and the top edge;
     # the via stack is 1.34 um below the capm edge (capm.11)
+    set yh [expr {$tgn + 0.5}]
     smp_via1 $xc $thold
-    smp_m1v $xc $thold 12.3
-    smp_via1 $xc 12.3
+    smp_m1v $xc $thold $yh
+    smp_via1 $xc $yh
     set ytop [expr {$ym + 11.8}]
-    smp_box metal2 [expr {$xc - 0.3}] 12.3 [expr {$xc + 0.3}] $ytop
-    smp_via2 $xc 14.3
-    smp_via3 $xc 14.3
-    smp_box metal4 [expr {$xc - 0.21}] 14.09 [expr {$xc + 0.21}] [expr {$ym - 10.9}]
+    smp_box metal2 [expr {$xc - 0.3}] $yh [expr {$xc + 0.3}] $ytop
+    set ys [expr {$ym - 12.9}]
+    smp_via2 $xc $ys
+    smp_via3 $xc $ys
+    smp_box metal4 [expr {$xc - 0.21}] [expr {$ys - 0.21}] [expr {$xc + 0.21}] [expr {$ym - 10.9}]
     smp_pin hold metal2 [expr {$xc - 0.3}] [expr {$ytop - 1.0}] [expr {$xc + 0.3}] $ytop
 
     # VSS to the bottom plate (met3) up the left edge on met2
-    set yb 20.0
-    smp_via1 0.8 0.65
-    smp_box metal2 0.6 0.5 1.0 $yb
+    set yb [expr {$ym - 7.2}]
+    smp_via1 0.8 $yg
+    smp_box metal2 0.6 $yg 1.0 $yb
     smp_via2 0.8 $yb
     smp_box metal3 0.55 [expr {$yb - 0.3}] [expr {$xc - 12.0}] [expr {$yb + 0.3}]
 

@@ -19,6 +19,10 @@ START = 3e-6
 # longest search the RTL bench found: 19.4 ms with every discharge capped; searches around the
 # behavioural node took 1.3 to 7.1 ms
 END = 12e-3
+# the table is rewritten after each chunk of simulated time
+CHUNK = 250e-6
+# CPU time of one run; make calibration sets it from a measured search step
+LIMIT_MINUTES = float(os.environ.get("CALIBRATION_LIMIT_MINUTES", 350))
 TRIM_BITS = function.TRIM_BITS
 
 
@@ -47,9 +51,17 @@ def calibration_deck(vdd, end=END):
     lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
     lines.append(f".tran 20n {end:.6e} 0 20n")
     wanted = "v(cal_busy) v(cal_done) v(cal_fail) " + " ".join(f"v(trim_out{k})" for k in range(TRIM_BITS))
-    # the run stops where the search ends, so END only bounds a search that never does
-    lines.append(f".control\nset num_threads=1\nsave {wanted}\nstop when v(cal_done) > {vdd / 2}\n"
-                 f"stop when v(cal_fail) > {vdd / 2}\nrun\nwrdata calibration.txt {wanted}\n.endc")
+    # The run goes in chunks and rewrites its table after each one, so a run that is stopped at its time
+    # limit still shows how far the search got. It stops where the search ends, so END only bounds a
+    # search that never does.
+    ended = f"stop when v(cal_done) > {vdd / 2}\nstop when v(cal_fail) > {vdd / 2}"
+    chunks = int(np.ceil(end / CHUNK))
+    lines.append(f".control\nset num_threads=1\nsave {wanted}\n{ended}\nstop when time > {CHUNK:.6e}\nrun\n"
+                 f"wrdata calibration.txt {wanted}\nlet reached = {CHUNK:.6e}\nrepeat {chunks - 1}\n"
+                 f"  let rows = length(time)\n"
+                 f"  if v(cal_done)[rows - 1] > {vdd / 2} | v(cal_fail)[rows - 1] > {vdd / 2} | time[rows - 1] >= {end:.6e}\n"
+                 f"    break\n  end\n  delete all\n  let reached = reached + {CHUNK:.6e}\n{ended}\n"
+                 f"  stop when time > $&reached\n  resume\n  wrdata calibration.txt {wanted}\nend\n.endc")
     return "\n".join(lines)
 
 
@@ -69,12 +81,41 @@ def read_search(table, vdd):
     return int(trim[last]), changes, float(time[last] - START), "done" if done[last] else "fail"
 
 
+def read_progress(table, vdd):
+    """(simulated time reached in s, trim on the bank, trim changes so far, search still busy) from a table
+    that a run left before its search ended."""
+    time = np.asarray(table[0])
+    busy = np.asarray(table[1]) > vdd / 2
+    bits = [np.asarray(table[4 + k]) > vdd / 2 for k in range(TRIM_BITS)]
+    trim = sum(bits[k].astype(int) << k for k in range(TRIM_BITS))
+    if not busy.any():
+        raise ValueError(f"cal_busy never rose within {time[-1] * 1e3:.3f} ms")
+    changes = int(np.count_nonzero(np.diff(trim) != 0))
+    return float(time[-1]), int(trim[-1]), changes, bool(busy[-1])
+
+
+def print_progress(path, vdd):
+    reached, trim, changes, busy = read_progress(ngspice.read_table(path, 3 + TRIM_BITS), vdd)
+    print(f"unfinished: simulated to {reached * 1e3:.4f} ms, {(reached - START) * 1e3:.4f} ms after cal_start, "
+          f"search {'still busy' if busy else 'not busy'}, trim on the bank {trim}, {changes} trim changes so far")
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--progress":
+        print_progress(Path(sys.argv[2]) / "calibration.txt", float(sys.argv[3]))
+        return
     header, netlist, folder = ngspice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
     body = function.without_defined(calibration_deck(vdd), netlist)
-    ngspice.run(body + "\n" + function.kit_cells(netlist, body), folder, "calibration", header, netlist, timeout=6 * 3600)
-    table = ngspice.read_table(Path(folder) / "calibration.txt", 3 + TRIM_BITS)
+    table_path = Path(folder) / "calibration.txt"
+    try:
+        ngspice.run(body + "\n" + function.kit_cells(netlist, body), folder, "calibration", header, netlist,
+                    timeout=LIMIT_MINUTES * 60)
+    except ngspice.SimulationError:
+        if table_path.is_file():
+            print_progress(table_path, vdd)
+        raise
+    table = ngspice.read_table(table_path, 3 + TRIM_BITS)
     trim, changes, duration, how = read_search(table, vdd)
     print(f"search ended by cal_{how}")
     print(f"trim_code = {trim}")

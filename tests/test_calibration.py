@@ -33,3 +33,22 @@ def test_never_started_fails():
 def test_never_ended_fails():
     with pytest.raises(ValueError):
         calibration.read_search(table([0, 2048], [1, 1], [0, 0], [0, 0]), VDD)
+
+
+def test_progress_of_unfinished_run():
+    trims = [0, 2048, 2048, 3072, 1024]
+    reached, trim, changes, busy = calibration.read_progress(table(trims, [0, 1, 1, 1, 1], [0] * 5, [0] * 5), VDD)
+    assert trim == 1024 and changes == 3 and busy
+    assert reached == pytest.approx(calibration.START + 4e-6)
+
+
+def test_progress_before_start_fails():
+    with pytest.raises(ValueError):
+        calibration.read_progress(table([0, 0, 0], [0, 0, 0], [0] * 3, [0] * 3), VDD)
+
+
+def test_deck_runs_in_chunks_and_stops_at_the_end():
+    deck = calibration.calibration_deck(VDD, end=1e-3)
+    assert deck.count("wrdata calibration.txt") == 2
+    assert "repeat 3" in deck
+    assert f"stop when v(cal_done) > {VDD / 2}" in deck

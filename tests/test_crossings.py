@@ -41,3 +41,40 @@ def test_read_table_garbled_fails(tmp_path):
 def test_document_lists_a_run_without_figures():
     text = crossings.document([("calsign", "ss_rc_low_cold", [], "exit 1: no table")])
     assert "| calsign | ss_rc_low_cold | | | no figure | | exit 1: no table |" in text
+
+
+def test_bank_share_known_answers():
+    assert crossings.bank_share(0) == 0
+    assert crossings.bank_share(4095) == pytest.approx(1)
+    # the largest weight alone is 1.9**11 of (1.9**12 - 1) / 0.9
+    assert crossings.bank_share(2048) == pytest.approx(0.9 * 1.9 ** 11 / (1.9 ** 12 - 1))
+    assert crossings.bank_share(1) < crossings.bank_share(2) < crossings.bank_share(2048)
+    with pytest.raises(ValueError):
+        crossings.bank_share(4096)
+
+
+def test_share_without_overlap_needs_more_bank():
+    # about 132 fF more on a 3000 fF span plus 4.2% on every weight: near 8.8% more at mid-bank
+    low = crossings.bank_share(1500)
+    assert crossings.share_without_overlap(1500, "low") == pytest.approx(
+        (low * 3390 * 0.885 + crossings.OVERLAP_FIXED_FF) * 1.04202 / (3390 * 0.885), rel=1e-4)
+    assert crossings.share_without_overlap(1500, "low") > crossings.share_without_overlap(1500, "high") > low
+
+
+def test_headroom_flags_either_end():
+    lines = crossings.headroom({"ss_rc_low_cold": 3891, "ff_rc_high_hot": 151})
+    assert "under 5%" in lines[2] and "under 5%" in lines[3]
+    assert "| ss_rc_low_cold | 3891 |" in lines[2]
+    lines = crossings.headroom({"ff_rc_high_hot": 2000})
+    assert "under" not in lines[2]
+
+
+def test_read_trim(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("search trim 2048: second difference -1 mV\ntrim_code = 3891\nnode at trim 3891\n")
+    assert crossings.read_trim(log) == 3891
+    log.write_text("error: ngspice failed\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_trim(log)
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_trim(tmp_path / "missing.log")

@@ -63,3 +63,36 @@ def test_rows_need_markers(tmp_path):
     sheet.write_text(f"head\n{datasheet.BEGIN}\nold\n{datasheet.END}\ntail\n")
     datasheet.write_rows(sheet, ["| a |"])
     assert sheet.read_text() == f"head\n{datasheet.BEGIN}\n| a |\n{datasheet.END}\ntail\n"
+
+
+def chain_run(tmp_path, fits):
+    """A run folder with a chain log per corner and per sample; fits maps folder name to (gain, offset_mv)."""
+    for folder, (gain, offset) in fits.items():
+        path = tmp_path / "spec" / "chain" / folder
+        path.mkdir(parents=True)
+        (path / "post.log").write_text(f"error_lsb = 0.1\ngain = {gain}\noffset_mv = {offset}\n")
+    return tmp_path
+
+
+def test_chain_fit_known_answer(tmp_path):
+    run = chain_run(tmp_path, {"tt": (1.002, -3.0)})
+    offset, gain_error = datasheet.chain_fit(run / "spec/chain/tt/post.log")
+    # -3 mV at 0 V plus 0.2% of 0.9 V
+    assert offset == pytest.approx(-1.2)
+    assert gain_error == pytest.approx(0.2)
+
+
+def test_output_spread(tmp_path):
+    run = chain_run(tmp_path, {"tt": (1.0, 1.0), "ss_cold": (1.0, 2.0), "ff_hot": (1.0, 3.0),
+                               "tt_sample_1": (1.0, -4.0), "tt_sample_2": (1.0, 6.0)})
+    lines = datasheet.output_lines(run)
+    assert lines[2].startswith("| Offset at VDD/2 (mV) | +1.00 | +2.00 | +3.00 | +1.00 | 7.07 | -4.00 | +6.00 |")
+
+
+def test_output_needs_samples_and_figures(tmp_path):
+    run = chain_run(tmp_path, {"tt": (1.0, 1.0), "ss_cold": (1.0, 2.0), "ff_hot": (1.0, 3.0)})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.output_lines(run)
+    (run / "spec/chain/ff_hot/post.log").write_text("chain: a measure failed\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.chain_fit(run / "spec/chain/ff_hot/post.log")
