@@ -45,3 +45,6 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Model agreement, attempts.** The model's mid-code step against the transistors' (model bench through signoff sim, extracted core), limit 0.25 LSB: (1) first fit of time constant and bank weights: not met at ff_hot; (2) release offset fitted apart from the code bits' errors: 0.04 LSB at ss_cold, 0.70 at ff_hot; (3) time constants fitted with the offset alone and node C(V) with the driver holding: 0.02 at tt, 0.29 at ss_cold, 0.50 at ff_hot. The small bank bits are fitted at trims 0 and 1<<j, far from the trim the search picks, and at ff_hot the single-bit levels miss V(511) by 0.35 LSB, an edge error that per-bit weights cannot hold.
 - **Model agreement, fourth attempt.** The lowest six bank bits are refitted from conversions at the first search's trim with each bit flipped, and the local time constants fitted again with the bits' errors in place: 0.085 LSB at tt, 0.018 at ss_cold and 0.022 at ff_hot (model bench through signoff sim, extracted core), all within the 0.25 limit. A model of the driver's rise and fall edge errors with a gain term made ff_hot worse (0.70 LSB) and was left out.
 - **Drawing slips caught by DRC.** Met while drawing the blocks, each fixed in its script: bank bottom-plate tabs within 1.34 um of another capm (capm.11), shortened to 0.62 um; via centres rounded differently from their tabs left met3 slivers, so every via centre is snapped to 0.01 um; Magic's via sizes include the metal surround, so via2 is drawn 0.28 um and via3 0.32 um; a via stack's met3 pad under 0.24 um2 (met3.6), made 0.5 um square; an n-well shorter than its tallest device (nwell.2a), made as tall; ring straps ending 0.015 um past their contacts (met1.4/met1.5), extended to 0.075 um; a `load` that read a saved cell and drew over it, so each block clears its cell first.
+- **Outer PMOS leakage into the held output.** With buf 12 mV under VDDA, the sampling switch's lvt outer PMOS (0.84/0.35, gate at VDDA) leaked about 290 nA into the middle node at ff and 85 C (switch_leak bench, schematic), and the hold-phase drive passed it to vout through the second follower's output impedance, about 20 kohm over the hold. At L = 1 um it leaks 3.7 nA at worst (extracted). The on-resistance at mid-supply at ss_cold rises from 63 to 174 kohm, still well inside the 1.56 us track window.
+- **Non-overlap too short.** A first phase generator with one long-channel inverter in each path gave only 0.07 to 0.18 ns between the switch gates and the middle-node drive at 10%/90% thresholds, because that inverter's input loaded the gate line and slowed it. Two kit delay cells in each path give at least 0.81 ns (phases bench, extracted).
+- **Duplicate instance names.** The first generator's schematic had two elements named Xmn and two named Xmp in one subcircuit, and ngspice ran it without a warning. They were found by reading the netlist before the layout was drawn, and renamed.
