@@ -4,32 +4,33 @@
 * rated_load=0 sizes the cell for the sampling switch and 1 pF hold capacitor, rated_load=1 for the
 * 5 pF rated load. Currents count units of 0.25 uA at tt, each a PMOS or NMOS 4/8 at the reference's
 * density, so every current source saturates in about 0.15 V.
-* first follower: 0.5 uA tail over 0.26 pF; the class-AB output idles near 1.7 uA and drives the
+* first follower: 0.5 uA tail over 0.26 pF; the class-AB output idles near 2.5 uA and drives the
 * hold capacitor hard in both directions
-* second follower: 0.375 uA tail over 0.27 pF for 1.4 V/us, degenerated to keep the crossover on
-* 5 pF near 1 MHz; the output idles near 1 uA, and either output device can take several uA
+* second follower: 0.5 uA tail over 0.27 pF for about 1.8 V/us, degenerated to keep the crossover
+* on 5 pF near 1 MHz; the output idles near 1.5 uA, and either output device can take several uA
 .param pair_w={rated_load ? 4 : 8}
 .param degen_l={rated_load ? 300 : 20}
-.param tail_n={rated_load ? 1.5 : 2}
-.param fold_n={rated_load ? 2 : 3}
-.param mirror_l={rated_load ? 4 : 2}
-.param op_w={rated_load ? 3 : 6}
-.param sink_w={rated_load ? 2.25 : 5.5}
+.param tail_n={rated_load ? 2 : 2}
+.param fold_n={rated_load ? 3 : 3}
+.param mirror_l={rated_load ? 6 : 2}
+.param op_w={rated_load ? 6 : 12}
+.param sink_w={rated_load ? 4 : 5.5}
 .param sink_l={rated_load ? 1 : 2}
 .param spd_w={rated_load ? 0.42 : 0.42}
 .param snd_w={rated_load ? 0.42 : 0.42}
 .param cc_side={rated_load ? 8 : 9}
 .param ccp_side={rated_load ? 8.5 : 7}
-.param rz_l={rated_load ? 1100 : 200}
-.param rzp_l={rated_load ? 1300 : 300}
+.param rz_l={rated_load ? 800 : 200}
+.param rzp_l={rated_load ? 600 : 300}
 .param tail_w={4*tail_n}
-.param fold_w={2*fold_n}
+.param fold_w={4*fold_n}
+.param casc_w={rated_load ? 8 : 4}
 
 * BIAS
 * 1 uA reference in four 4/8 fingers
 Xref vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 ad=4.64 as=4.64 pd=35.44 ps=35.44
-* 200 kohm: cascode gate 0.2 V under vbp with no extra branch
-Xrcas vbp ibias VSS sky130_fd_pr__res_high_po w=1.41 l=867
+* 90 kohm: cascode gate 90 mV under vbp with no extra branch
+Xrcas vbp ibias VSS sky130_fd_pr__res_high_po w=1.41 l=390
 * 0.125 uA sets the NMOS density
 Xpn vbn vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,16 +47,19 @@ Xrb sb tail VSS sky130_fd_pr__res_high_po w=0.35 l={degen_l}
 Xt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w={tail_w} l=8 ad={0.29*tail_w} as={0.29*tail_w} pd={2*tail_w+0.58} ps={2*tail_w+0.58}
 
 * FOLDED CASCODE
-* each folding source carries more than the whole tail, so a slewing pair never starves its cascode
-Xpa fa vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=4 ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
-Xpb fb vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=4 ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
-* 1/2 leaves the folding sources 0.14 to 0.2 V and the native pair at least 0.17 V at the top of
-* the range; a wide cascode starves the pair at ff_hot, a long one puts a pole on the folding node
-* o1p sits a PMOS gate drop under VDDA, so the output PMOS must not be too wide or this cascode
-* loses its drain voltage at ff_hot
-Xca o1p ibias fa VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcb dm ibias fb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4 um long in the second follower for loop gain with its short output sink
+* At ff_hot and the top of the range the folding source shares about 0.38 V with the native pair
+* and the output PMOS's 0.44 V gate drop with the cascode, so all three run near the edge of
+* saturation. L = 8 keeps the folding sources' output resistance there. Both followers fold 1.5
+* times their tail, so a pair slewing with its whole tail briefly starves one cascode.
+Xpa fa vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=8 ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
+Xpb fb vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=8 ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
+* 4/2 and 8/2: a low density gives the cascode a small saturation voltage. A wide cascode alone
+* lowers the folding node and starves the native pair at the top of the range, so the cascode gate
+* sits only 90 mV under vbp. o1p sits a PMOS gate drop under VDDA, so the output PMOS must not be
+* too wide or this cascode loses its drain voltage at ff_hot
+Xca o1p ibias fa VDDA sky130_fd_pr__pfet_01v8_lvt w={casc_w} l=2 ad={0.29*casc_w} as={0.29*casc_w} pd={2*casc_w+0.58} ps={2*casc_w+0.58}
+Xcb dm ibias fb VDDA sky130_fd_pr__pfet_01v8_lvt w={casc_w} l=2 ad={0.29*casc_w} as={0.29*casc_w} pd={2*casc_w+0.58} ps={2*casc_w+0.58}
+* 6 um long in the second follower for loop gain with its short output sink
 Xna o1n dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnb dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -70,10 +74,11 @@ X2b dm inn ptail VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 * The floating pair carries the mirror branch between the two output gates. Its gates sit two
 * diode drops from each rail, so the output devices idle at a current set by the stacks and
 * either one can be driven far past it.
-* lvt 3/2 and 6/2 at 2 um: under 0.35 V of o1p's drop at ff_hot would take the cascode out of
-* saturation, and a short L keeps the gate's pole clear of the crossover
+* lvt 6/2 and 12/2 at 2 um: under 0.35 V of o1p's drop at ff_hot would take the cascode out of
+* saturation, and a short L keeps the gate's pole clear of the crossover. The first follower's
+* wide device idles at a higher current, which keeps its phase margin with the cascode's pole.
 Xop out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={op_w} l=2 ad={0.29*op_w} as={0.29*op_w} pd={2*op_w+0.58} ps={2*op_w+0.58}
-* 2.25/1 and 5.5/2: small gates on o1n, idle current about 5 and 13 times the stack's density
+* 4/1 and 5.5/2: small gates on o1n, idle current about 10 and 13 times the stack's density
 Xo out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={sink_w} l={sink_l} ad={0.29*sink_w} as={0.29*sink_w} pd={2*sink_w+0.58} ps={2*sink_w+0.58}
 * 1.25/1: near the stack's density at half the branch current
 Xfp o1n vfp o1p VDDA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
@@ -93,9 +98,10 @@ Xsn1 sn1 sn1 VSS VSS sky130_fd_pr__nfet_01v8 w={snd_w} l={sink_l} ad={0.29*snd_w
 * COMPENSATION
 * Each output gate has its own Miller capacitor and zero resistor, because the floating pair is
 * too weak a path to hold the other gate near the crossover. The first follower takes 160 and
-* 100 fF with 200 and 300 kohm, the second 130 and 145 fF with 1.1 and 1.3 Mohm. The second's
-* zeros trade phase margin at ss, cold, low R and C against the settling tail at ff, cold, high
-* R and C, which sets the held level's history. Narrow poly keeps the resistor's capacitance off the gate nodes.
+* 100 fF with 200 and 300 kohm, the second 130 and 145 fF with 0.8 and 0.6 Mohm. Larger zero
+* resistors leave a pole-zero doublet near 0.4 MHz at ss and 85 C, whose tail is still several LSB
+* one period after valid; the wider output stage keeps the phase margin at ff_hot with these.
+* Narrow poly keeps the resistor's capacitance off the gate nodes.
 Xrz out zc VSS sky130_fd_pr__res_high_po w=0.35 l={rz_l}
 Xcc zc o1n sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
 Xrzp out zcp VSS sky130_fd_pr__res_high_po w=0.35 l={rzp_l}

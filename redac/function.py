@@ -14,8 +14,16 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 TRIM_BITS = 12
 SEARCH_CODES = (511, 512, 513)
 CHAIN_CODES = (128, 229, 330, 431, 532, 633, 734, 835)
+MID_CODES = (511, 512)
+SUCCESSORS = (0, 1023)
 SOURCE_OHMS = 1000
 STEP = "10n"
+# The logic starts its first frame on the third clk_bit rise after rst_n, and that frame is the
+# code-0 frame of the trim load.
+FIRST_FRAME = 5.5
+# valid rises as the next conversion starts, and the switch closes again at its period 13. Each
+# held level is read a quarter period before that, after the whole of the next code's charge.
+READ_PERIODS = frames.RELEASE - 0.25
 
 
 def kit_cells(netlist, text, library=KIT_CELLS):
@@ -112,11 +120,28 @@ def cosim_logic():
     return (ROOT / "cells/redac_logic_cosim.spice").read_text().replace("$ROOT", str(ROOT))
 
 
+def top_codes():
+    """The whole circuit's conversions in order.
+
+    Every level that a figure reads follows a sampled code 0. Each is followed by a code 0, and the
+    mid-codes once more by a 1023."""
+    codes = [0]
+    for code in CHAIN_CODES + MID_CODES:
+        codes += [code, 0]
+    for code in MID_CODES:
+        codes += [code, SUCCESSORS[-1], 0]
+    return tuple(codes[:-1])
+
+
 def top_deck(trim, vdd, codes):
-    """The whole circuit with its logic (d_cosim view): reset, trim_load of the chosen trim, then the codes."""
+    """The whole circuit with its logic (d_cosim view): reset, trim_load of the chosen trim, then the codes.
+
+    The trim load's code-0 frame is the first, and frame k + 1 converts codes[k], whose code is set
+    half a frame before that frame starts. The run ends as the last code's conversion closes the
+    switch on the level before it, so the last code itself is never read."""
     period, frame = frames.PERIOD, frames.frame_length()
-    start = frame
-    end = (len(codes) + 4.5) * frame
+    first = FIRST_FRAME * period
+    end = first + len(codes) * frame + (frames.RELEASE + 1) * period
     lines = [hierarchy("redac_core", "redac_top"),
              cosim_logic(),
              f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}"]
@@ -129,7 +154,7 @@ def top_deck(trim, vdd, codes):
     for k in range(TRIM_BITS):
         lines += digital(f"trim{k}", f"trim_in{k}", f"{vdd if trim >> k & 1 else 0}", supply="VDDD",
                          cell="sky130_fd_sc_hd__buf_1")
-    schedule = [(0, codes[0])] + [(start + index * frame + frame / 2, code) for index, code in enumerate(codes)]
+    schedule = [(0, codes[0])] + [(first + (index + 0.5) * frame, code) for index, code in enumerate(codes)]
     for k in range(frames.BITS):
         steps = [(time, code >> k & 1) for time, code in schedule]
         lines += digital(f"code{k}", f"code{k}", frames.pwl(steps, vdd), supply="VDDD", cell="sky130_fd_sc_hd__buf_1")
@@ -140,63 +165,82 @@ def top_deck(trim, vdd, codes):
     lines.append("* rated output load")
     lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
     lines.append(f".tran 10n {end:.6e} 0 {STEP}")
-    wanted = "v(valid) v(vout) v(xtop.bit) " + " ".join(f"v(trim_out{k})" for k in range(12))
+    wanted = "v(valid) v(vout) v(xtop.bit) v(xtop.samp) " + " ".join(f"v(trim_out{k})" for k in range(12))
     lines.append(f".control\nset num_threads=1\nsave {wanted}\nrun\nwrdata top.txt {wanted}\n.endc")
     return "\n".join(lines)
 
 
 def read_frames(table, vdd, period=frames.PERIOD):
-    """(code, trim, held vout) for each valid pulse: the code is decoded from the driver's bit stream."""
+    """(code, trim, predecessor, successor, held vout) for each valid pulse.
+
+    Codes are decoded from the driver's bit stream. vout is read READ_PERIODS after valid rises,
+    late in the hold that the successor's conversion ends. A predecessor that was never sampled (the
+    code-0 frame of a trim change) and a successor that does not close the switch are None."""
     time = np.asarray(table[0])
-    valid, vout, bit = (np.asarray(column) for column in table[1:4])
-    trims = np.asarray(table[4:])
-    high = valid > vdd / 2
-    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    valid, vout, bit, samp = (np.asarray(column) for column in table[1:5])
+    trims = np.asarray(table[5:])
+    frame = frames.PERIODS * period
+
+    def high(column, at):
+        return np.interp(at, time, column) > vdd / 2
+
+    def code(begin):
+        return sum(int(high(bit, begin + (frames.CLEAR + k + 0.5) * period)) << k for k in range(frames.BITS))
+
+    rising = valid > vdd / 2
+    rises = np.flatnonzero(~rising[:-1] & rising[1:]) + 1
     if len(rises) == 0:
         raise ngspice.SimulationError("valid never pulsed")
     found = []
     for index in rises:
         rise = time[index]
-        begin = rise - frames.PERIODS * period
-        read = rise + 12.5 * period
-        if begin < 0 or read > time[-1]:
+        begin = rise - frame
+        read = rise + READ_PERIODS * period
+        closed = rise + (frames.RELEASE + 0.5) * period
+        if begin < 0 or closed > time[-1]:
             continue
-        code = sum(int(np.interp(begin + (frames.CLEAR + k + 0.5) * period, time, bit) > vdd / 2) << k
-                   for k in range(frames.BITS))
-        trim = sum(int(np.interp(begin + 8 * period, time, row) > vdd / 2) << k for k, row in enumerate(trims))
-        found.append((code, trim, float(np.interp(read, time, vout))))
+        if high(samp, read):
+            raise ngspice.SimulationError(f"the switch is closed at {read:.6e} s, inside the hold")
+        trim = sum(int(high(row, begin + 8 * period)) << k for k, row in enumerate(trims))
+        sampled = begin >= frame and high(valid, begin + 0.5 * period)
+        predecessor = code(begin - frame) if sampled else None
+        successor = code(rise) if high(samp, closed) else None
+        found.append((code(begin), trim, predecessor, successor, float(np.interp(read, time, vout))))
     return found
 
 
 def figures(held, trim, vdd, node_levels):
-    """Figures of the held levels at the chosen trim, and the node's own mid-code step from the search.
+    """Figures of the held levels at the chosen trim, each after a code 0, and the node's own mid-code step.
 
-    node_levels are V(511) and V(512) on the RC node at the chosen trim, from the core alone."""
-    after = [(code, level) for code, used, level in held if used == trim]
+    node_levels are V(511) and V(512) on the RC node at the chosen trim, from the core alone. The
+    line, the error and the locked mid-code step take the levels followed by a code 0."""
     levels = {}
-    for code, level in after:
-        levels.setdefault(code, []).append(level)
-    missing = [code for code in (511, 512, *CHAIN_CODES) if code not in levels]
+    for code, used, predecessor, successor, level in held:
+        if used == trim and predecessor == 0:
+            levels[code, successor] = level
+    wanted = [(code, 0) for code in CHAIN_CODES + MID_CODES] + [(code, SUCCESSORS[-1]) for code in MID_CODES]
+    missing = [pair for pair in wanted if pair not in levels]
     if missing:
-        raise ngspice.SimulationError(f"no held level for codes {missing} at trim {trim}")
+        raise ngspice.SimulationError("no held level after a code 0 at trim "
+                                      f"{trim} for (code, successor) {missing}")
     codes = np.array(CHAIN_CODES, float)
-    held_levels = np.array([levels[code][-1] for code in CHAIN_CODES])
+    held_levels = np.array([levels[code, 0] for code in CHAIN_CODES])
     error = fit.endpoint_error(codes, held_levels)
     lsb = (held_levels[-1] - held_levels[0]) / (codes[-1] - codes[0])
     if lsb <= 0:
         raise ngspice.SimulationError("the held levels fall with the code")
-    held_step = (levels[512][-1] - levels[511][-1]) / lsb
+    step = {successor: (levels[512, successor] - levels[511, successor]) / lsb for successor in SUCCESSORS}
     node_step = (node_levels[1] - node_levels[0]) / lsb
-    result = {
-        "midcode_step_lsb": held_step,
+    return {
+        "midcode_step_lsb": step[0],
+        "midcode_step_after_0_lsb": step[0],
+        "midcode_step_after_1023_lsb": step[1023],
+        "midcode_successor_lsb": abs(step[1023] - step[0]),
         "node_step_lsb": node_step,
-        "step_agreement_lsb": abs(held_step - node_step),
+        "step_agreement_lsb": abs(step[0] - node_step),
         "error_lsb": fit.worst(error / lsb),
         "gain_error_pct": 100 * abs(lsb * 1024 / vdd - 1),
     }
-    if len(levels[511]) > 1:
-        result["trim_change_lsb"] = abs(levels[511][0] - levels[511][-1]) / lsb
-    return result
 
 
 def main():
@@ -222,13 +266,12 @@ def main():
         measure(trim)
     print(f"node at trim {trim}: " + ", ".join(f"V({code}) = {level:.6f} V" for code, level in zip(SEARCH_CODES, node[trim])))
 
-    codes = (511, 512) + CHAIN_CODES
-    body = without_defined(top_deck(trim, vdd, codes), netlist)
+    body = without_defined(top_deck(trim, vdd, top_codes()), netlist)
     ngspice.run(body + "\n" + kit_cells(netlist, body), folder, "top", header, netlist)
-    table = ngspice.read_table(Path(folder) / "top.txt", 15)
+    table = ngspice.read_table(Path(folder) / "top.txt", 16)
     held = read_frames(table, vdd)
-    for code, used, level in held:
-        print(f"held code {code:4d} trim {used:4d}: {level:.6f} V")
+    for code, used, predecessor, successor, level in held:
+        print(f"held code {code:4d} trim {used:4d} after {predecessor} before {successor}: {level:.6f} V")
     for name, value in figures(held, trim, vdd, node[trim]).items():
         print(f"{name} = {value:.6g}")
 

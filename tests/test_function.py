@@ -8,16 +8,15 @@ VDD = 1.8
 LSB = VDD / 1024
 
 
-def held_levels(trim=100, bow=0.0, step=1.0):
-    """Ideal held levels, with a bow at the middle chain code and a chosen mid-code step."""
+def held_levels(trim=100, bow=0.0, step=1.0, step_after_1023=1.0):
+    """Ideal held levels after a code 0, with a bow at the middle chain code and chosen mid-code steps."""
     held = []
-    for code in (511, 511, 512) + function.CHAIN_CODES:
-        level = code * LSB + 0.01
-        if code == 512:
-            level = 511 * LSB + 0.01 + step * LSB
-        if code == function.CHAIN_CODES[4]:
-            level += bow * LSB
-        held.append((code, trim, level))
+    for code in function.CHAIN_CODES:
+        level = code * LSB + 0.01 + (bow * LSB if code == function.CHAIN_CODES[4] else 0.0)
+        held.append((code, trim, 0, 0, level))
+    for successor, rise in ((0, step), (1023, step_after_1023)):
+        held.append((511, trim, 0, successor, 511 * LSB + 0.01))
+        held.append((512, trim, 0, successor, 511 * LSB + 0.01 + rise * LSB))
     return held
 
 
@@ -37,12 +36,22 @@ NODE = (0.9, 0.9 + 0.6 * LSB)
 
 
 def test_figures_known_answer():
-    result = function.figures(held_levels(bow=0.8, step=1.3), 100, VDD, NODE)
+    result = function.figures(held_levels(bow=0.8, step=1.3, step_after_1023=0.9), 100, VDD, NODE)
     assert result["error_lsb"] == pytest.approx(0.8, abs=1e-6)
     assert result["midcode_step_lsb"] == pytest.approx(1.3, abs=1e-6)
+    assert result["midcode_step_after_0_lsb"] == pytest.approx(1.3, abs=1e-6)
+    assert result["midcode_step_after_1023_lsb"] == pytest.approx(0.9, abs=1e-6)
+    assert result["midcode_successor_lsb"] == pytest.approx(0.4, abs=1e-6)
     assert result["node_step_lsb"] == pytest.approx(0.6, abs=1e-6)
     assert result["step_agreement_lsb"] == pytest.approx(0.7, abs=1e-6)
     assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert "trim_change_lsb" not in result
+
+
+def test_figures_successor_is_a_magnitude():
+    result = function.figures(held_levels(step=0.9, step_after_1023=1.3), 100, VDD, NODE)
+    assert result["midcode_step_lsb"] == pytest.approx(0.9, abs=1e-6)
+    assert result["midcode_successor_lsb"] == pytest.approx(0.4, abs=1e-6)
 
 
 def test_figures_step_agreement_is_a_magnitude():
@@ -55,10 +64,11 @@ def test_figures_error_is_a_magnitude():
     assert function.figures(held_levels(bow=-0.8), 100, VDD, NODE)["error_lsb"] == pytest.approx(0.8, abs=1e-6)
 
 
-def test_figures_trim_change():
-    held = held_levels()
-    held[0] = (511, 100, held[0][2] + 0.5 * LSB)
-    assert function.figures(held, 100, VDD, NODE)["trim_change_lsb"] == pytest.approx(0.5, abs=1e-6)
+def test_figures_line_takes_levels_before_a_code_0():
+    held = held_levels(bow=0.8)
+    held += [(code, 100, 0, 1023, level + 3 * LSB) for code, _, _, _, level in held[:8]]
+    result = function.figures(held, 100, VDD, NODE)
+    assert result["error_lsb"] == pytest.approx(0.8, abs=1e-6)
 
 
 def test_figures_other_trim_fails():
@@ -71,32 +81,87 @@ def test_figures_missing_code_fails():
         function.figures([row for row in held_levels() if row[0] != 512], 100, VDD, NODE)
 
 
-def test_figures_falling_levels_fail():
-    held = [(code, trim, 1.0 - level) for code, trim, level in held_levels()]
+def test_figures_missing_successor_fails():
+    with pytest.raises(SimulationError):
+        function.figures([row for row in held_levels() if row[3] != 1023], 100, VDD, NODE)
+
+
+def test_figures_other_predecessor_fails():
+    held = [(code, trim, 1023 if code == 511 else before, after, level)
+            for code, trim, before, after, level in held_levels()]
+    with pytest.raises(SimulationError):
+        function.figures(held, 100, VDD, NODE)
+    held = [(code, trim, None if code == 128 else before, after, level)
+            for code, trim, before, after, level in held_levels()]
     with pytest.raises(SimulationError):
         function.figures(held, 100, VDD, NODE)
 
 
-def synthetic_table(code, trim, level):
-    """Time, valid, vout, bit and trim rows of one sampled frame followed by its valid pulse."""
-    period = frames.PERIOD
-    time = np.arange(0, 34 * period, period / 20)
-    bit = np.zeros_like(time)
-    for k in range(10):
-        inside = (time >= (3 + k) * period) & (time < (4 + k) * period)
-        bit[inside] = VDD * (code >> k & 1)
-    valid = np.where((time >= 16 * period) & (time < 17 * period), VDD, 0.0)
-    vout = np.where(time >= 15 * period, level, 0.0)
+def test_figures_falling_levels_fail():
+    held = [(code, trim, before, after, 1.0 - level) for code, trim, before, after, level in held_levels()]
+    with pytest.raises(SimulationError):
+        function.figures(held, 100, VDD, NODE)
+
+
+def test_top_codes_control_both_neighbours():
+    codes = function.top_codes()
+    for code in function.CHAIN_CODES + function.MID_CODES:
+        places = [index for index, value in enumerate(codes) if value == code]
+        assert all(codes[index - 1] == 0 for index in places)
+        assert any(codes[index + 1] == 0 for index in places)
+    for code in function.MID_CODES:
+        assert any(codes[index - 1] == 0 and index + 1 < len(codes) and codes[index + 1] == 1023
+                   for index, value in enumerate(codes) if value == code)
+
+
+def synthetic_table(codes, trim, levels, close_early=False):
+    """Time, valid, vout, bit, samp and trim rows of frames of the given codes from t = 0.
+
+    Each frame's valid pulse opens the next frame, and its level is held from its own period 13 to the
+    next frame's period 13."""
+    period, frame = frames.PERIOD, frames.PERIODS * frames.PERIOD
+    time = np.arange(0, (len(codes) * frames.PERIODS + 1) * period, period / 20)
+    bit, valid, samp, vout = (np.zeros_like(time) for _ in range(4))
+    for index, code in enumerate(codes):
+        begin = index * frame
+        for k in range(10):
+            inside = (time >= begin + (3 + k) * period) & (time < begin + (4 + k) * period)
+            bit[inside] = VDD * (code >> k & 1)
+        valid[(time >= begin + frame) & (time < begin + frame + period)] = VDD
+        closes = 12 if close_early and index == 1 else 13
+        samp[(time >= begin + closes * period) & (time < begin + 15.5 * period)] = VDD
+        if index < len(levels):
+            vout[(time >= begin + 13 * period) & (time < begin + 29 * period)] = levels[index]
     trims = [np.full_like(time, VDD * (trim >> k & 1)) for k in range(12)]
-    return [time, valid, vout, bit] + trims
+    return [time, valid, vout, bit, samp] + trims
 
 
-def test_read_frames_decodes_code_and_trim():
-    assert function.read_frames(synthetic_table(613, 1234, 1.07), VDD) == [(613, 1234, pytest.approx(1.07))]
+def test_read_frames_decodes_codes_and_trim():
+    found = function.read_frames(synthetic_table((0, 613, 1023), 1234, (0.01, 1.07)), VDD)
+    assert found == [(0, 1234, None, 613, pytest.approx(0.01)), (613, 1234, 0, 1023, pytest.approx(1.07))]
+
+
+def test_read_frames_reads_late_in_the_hold():
+    table = synthetic_table((0, 613, 1023), 1234, (0.01, 1.07))
+    period = frames.PERIOD
+    late = (table[0] >= (32 + 12.6) * period) & (table[0] < (32 + 13) * period)
+    table[2] = np.where(late, 1.08, table[2])
+    assert function.read_frames(table, VDD)[1][4] == pytest.approx(1.08)
+
+
+def test_read_frames_unsampled_successor_is_none():
+    table = synthetic_table((0, 613, 1023), 1234, (0.01, 1.07))
+    table[4] = np.where(table[0] >= 40 * frames.PERIOD, 0.0, table[4])
+    assert function.read_frames(table, VDD)[1][3] is None
+
+
+def test_read_frames_switch_closed_in_hold_fails():
+    with pytest.raises(SimulationError):
+        function.read_frames(synthetic_table((0, 613, 1023), 1234, (0.01, 1.07), close_early=True), VDD)
 
 
 def test_read_frames_without_valid_fails():
-    table = synthetic_table(613, 1234, 1.07)
+    table = synthetic_table((0, 613, 1023), 1234, (0.01, 1.07))
     table[1] = np.zeros_like(table[0])
     with pytest.raises(SimulationError):
         function.read_frames(table, VDD)

@@ -48,3 +48,7 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Outer PMOS leakage into the held output.** With buf 12 mV under VDDA, the sampling switch's lvt outer PMOS (0.84/0.35, gate at VDDA) leaked about 290 nA into the middle node at ff and 85 C (switch_leak bench, schematic), and the hold-phase drive passed it to vout through the second follower's output impedance, about 20 kohm over the hold. At L = 1 um it leaks 3.7 nA at worst (extracted). The on-resistance at mid-supply at ss_cold rises from 63 to 174 kohm, still well inside the 1.56 us track window.
 - **Non-overlap too short.** A first phase generator with one long-channel inverter in each path gave only 0.07 to 0.18 ns between the switch gates and the middle-node drive at 10%/90% thresholds, because that inverter's input loaded the gate line and slowed it. Two kit delay cells in each path give at least 0.81 ns (phases bench, extracted).
 - **Duplicate instance names.** The first generator's schematic had two elements named Xmn and two named Xmp in one subcircuit, and ngspice ran it without a warning. They were found by reading the netlist before the layout was drawn, and renamed.
+- **Held vout after a full-range drop.** Code 118 held after 1023 was still settling one period after valid: vout moved 0.31 LSB at tt and 27 C, 0.46 at 85 C and 1.9 to 2.2 LSB with ss devices at 85 C, while the hold node stayed within 0.01 LSB (held bench). The second follower's zero resistors left a pole-zero doublet near 0.4 MHz at ss and 85 C, whose tail was still several LSB one period after valid.
+- **Next conversion into held vout.** With 511 converting behind a hold at ff_hot and 85 C, vout moved 2.0 to 2.3 LSB while the hold node moved 0.12 LSB (held bench, old sampling switch). This was the outer PMOS's leakage with buf near VDDA (see above); with the new switch the same case moves 0.15 LSB at 1.98 V and 0.20 LSB at 1.62 V.
+- **Droop read on vout.** Reading vout as well as the hold node, at three levels, gave 0.54 LSB at ff_hot (0.2 V held, 1023 behind it) against 0.11 LSB on the hold node, with the old switch. The new switch takes it to 0.12 LSB.
+- **A control vector named like a node.** In the held bench, a control-loop vector named `hold` made `v(hold)` in `meas` read that scalar, so every hold measure failed with "out of interval". Control vectors never share a node's name.
