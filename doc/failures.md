@@ -53,4 +53,4 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Droop read on vout.** Reading vout as well as the hold node, at three levels, gave 0.54 LSB at ff_hot (0.2 V held, 1023 behind it) against 0.11 LSB on the hold node, with the old switch. The new switch takes it to 0.12 LSB.
 - **A control vector named like a node.** In the held bench, a control-loop vector named `hold` made `v(hold)` in `meas` read that scalar, so every hold measure failed with "out of interval". Control vectors never share a node's name.
 - **Slow tail on the second follower.** The second follower's 1.1 and 1.3 Mohm zero resistors left a pole-zero doublet near 0.4 MHz at ss and 85 C, so a 10 mV step settled as slowly as a full drop, and its 0.375 uA tail slewed a 1.3 V rise too slowly. With 0.8 and 0.6 Mohm zeros, a 0.5 uA tail folded at 1.5 times, a 6/2 PMOS and 4/1 NMOS output for phase margin and a 6 um mirror for loop gain, the held output moves 0.075 LSB at ss devices and 85 C (held bench, schematic followers), phase margin 62.7 deg at ff_hot at the least, and the power row reads 24.0 uW at tt.
-- **Range bench at tt's trim.** Run at every corner with the bank at tt's trim (1595), the range bench found code 884 after code 0 and after 1023 0.47 LSB apart at ss_cold, while both followers tracked the node: the node itself kept a trace of the previous code, because with ss devices and res and cap high that trim leaves RC about a quarter long and the clear and the bits no longer halve the residue. At the trim that ss_cold's own search picks (471) the same figure is 0.18 LSB, and 0.065 LSB at ff_hot's (3305) (range bench through signoff sim, schematic followers). Each corner's range_next row now runs at its own calibrated trim.
+- **Range bench at tt's trim.** Run at every corner with the bank at tt's trim (1595), the range bench found code 884 after code 0 and after 1023 0.47 LSB apart at ss_cold, while both followers tracked the node: the node itself kept a trace of the previous code, because with ss devices and res and cap high that trim leaves RC about a fifth long and the clear and the bits no longer halve the residue. At the trim that ss_cold's own search picks (471) the same figure is 0.18 LSB, and 0.065 LSB at ff_hot's (3305) (range bench through signoff sim, schematic followers). Each corner's range_next row now runs at its own calibrated trim.
