@@ -12,4 +12,14 @@ The calibration search is checked three ways. Only the first two run in CI.
 
 `make calibration` runs one first calibration on the transistors at tt, ss_cold and ff_hot, each corner on its own core. The deck runs in chunks of 250 us of simulated time and rewrites its table after each chunk, so a run that reaches its time limit (CALIBRATION_LIMIT_MINUTES) still shows how far its search got; `python3 -m redac.calibration --progress FOLDER VDD` reads such a table.
 
-<!-- calibration runs: filled in from the runs at the stop -->
+The runs were started at 03:47 UTC on 2026-12-23, one corner a core, with a limit of 240 minutes each. The first 250 us chunk took about 75 CPU-minutes at every corner (a step near the start of the search is about 250 us of simulated time), so the 18-step search of 5 to 7 ms at tt needs about a day of one core, and a search with capped discharges longer still. No run could finish in a working session. The runs were ended at 06:45 UTC, after about 163 CPU-minutes each, to free the cores for the CI run, and the tables they left read as follows (`python3 -m redac.calibration --progress`).
+
+| Corner | Simulated | Trim on the bank | Trim changes | State | Function bench's trim (CI run of 2026-12-22) |
+|---|---|---|---|---|---|
+| tt | 0.25 ms (0.247 ms after cal_start) | 1024 | 2 | unfinished, search busy | 1595 |
+| ss_cold | 0.50 ms (0.497 ms after cal_start) | 512 | 3 | unfinished, search busy | 471 |
+| ff_hot | 0.25 ms (0.247 ms after cal_start) | 2048 | 1 | unfinished, search busy | 3305 |
+
+So far each run agrees with the function bench's search. At tt the first step cleared bit 11 and tried bit 10 (1595 has bit 11 clear and bit 10 set). At ss_cold the first two steps cleared bits 11 and 10 (471 has both clear). At ff_hot the first step still held bit 11, which 3305 keeps. No trim code, step count or search time of a whole search is recorded from the transistors.
+
+These runs used the design of commit 7e4cb37, before the sampling switch and the followers were changed; the search's decisions rest on the node, the sink and the comparator, which did not change.
