@@ -49,8 +49,9 @@ Xt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w={tail_w} l=8 ad={0.29*tail_w} as={
 * FOLDED CASCODE
 * At ff_hot and the top of the range the folding source shares about 0.38 V with the native pair
 * and the output PMOS's 0.44 V gate drop with the cascode, so all three run near the edge of
-* saturation. L = 8 keeps the folding sources' output resistance there. Both followers fold 1.5
-* times their tail, so a pair slewing with its whole tail briefly starves one cascode.
+* saturation. L = 8 keeps the folding sources' output resistance there. Each folding source carries
+* 0.85 to 0.97 of its follower's tail, so a pair slewing with its whole tail briefly starves one
+* cascode.
 Xpa fa vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=8 ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
 Xpb fb vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=8 ad={0.29*fold_w} as={0.29*fold_w} pd={2*fold_w+0.58} ps={2*fold_w+0.58}
 * 4/2 and 8/2: a low density gives the cascode a small saturation voltage. A wide cascode alone

@@ -50,7 +50,7 @@ The plan was reviewed before any circuit existed. Each row gives the failing cas
      - Trim switching during the clear leaves bottom plates negative
      - B
      - Trim changes after a code-0 frame, at the next period 0
-     - logic bench (logic_bench row): 16 low periods before every trim change, trim_load during a conversion; function bench trim_change_lsb
+     - logic bench (logic_bench row): 16 low periods before every trim change, trim_load during a conversion; the function bench's held levels each after a code 0 (trim_change_lsb turned out to be R26 and is gone)
    * - R9
      - Split rails open the sampling switch
      - B

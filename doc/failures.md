@@ -20,7 +20,7 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Power bench in a clean clone.** The power deck includes the logic's gate netlist, which make never built, so the row had no value. `make all` now builds it from the RTL.
 - **Power run time.** A 1 ns maximum step and the 16 MHz clk_cal edges kept a five-frame run going past 18 CPU-minutes. The deck now steps at 100 ns at most and holds clk_cal low, which leaves out only the closed clock gate's input pin. A looser trtol made the transistor-level logic run 14-period frames, so trtol stays at its default and the deck checks that each measured frame is 16 periods.
 - **Start-up that stops early.** A start-up run that stopped before its end could read as settled. It now counts the whole window, as a dead output does.
-- **Held level after a code-0 frame.** The function bench's first conversion of 511 after a trim change held 0.48 LSB under the next one at ff_hot. The node itself differed by only 0.12 mV between the two frames (whole circuit, schematic, node saved by hand), so the difference is the output chain's history after a rise from 0 V, the same mechanism as the chain_history row.
+- **Held level read in the next conversion.** The function bench's two conversions of 511 at the chosen trim held 0.48 LSB apart at ff_hot, and later 1.6 LSB (trim_change_lsb), while the node moved only 0.12 mV. Each level was read 12.5 periods after valid, in period 12 of the next conversion, and the two 511s had different successors (511, then 512), so the figure was the successor's disturbance of vout through the sampling switch's leakage, not the chain's history. The bench now reads each level a quarter period before the switch closes again, with a code 0 before it and a code 0 or 1023 after it. At ff_hot a 1023 lifted 511 and 512 by 0.27 LSB each, and the mid-code step moved 0.001 LSB (old switch, extracted core).
 - **History at the crossings.** At ff, 85 C and 1.62 V the second follower's class-A pull-up slewed only 0.2 to 0.3 V/us on 5 pF, and one code held after a full-scale rise sat 0.40 LSB away from the same code held after a small step (chain bench at the crossing). Both followers now have a class-AB output, a floating pair between the two output gates with a Miller capacitor and zero on each gate. The same figure is now 0.0025 LSB there and at most 0.18 LSB at every crossing.
 - **Class-AB compensation.** With one Miller capacitor on the NMOS output gate only, the floating pair could not carry the PMOS gate and the second follower had 28 to 43 degrees on 5 pF. Each output gate now has its own capacitor and zero.
 - **Class-AB output offset.** A 7.2/1 lvt output PMOS put its gate too near the cascode source and gave a 30 mV chain offset at ff_hot. The output PMOS devices are now 3/2 and 6/2, for 2 to 5 mV.
@@ -54,3 +54,9 @@ Every figure here is from the schematic. The first four entries come from block 
 - **A control vector named like a node.** In the held bench, a control-loop vector named `hold` made `v(hold)` in `meas` read that scalar, so every hold measure failed with "out of interval". Control vectors never share a node's name.
 - **Slow tail on the second follower.** The second follower's 1.1 and 1.3 Mohm zero resistors left a pole-zero doublet near 0.4 MHz at ss and 85 C, so a 10 mV step settled as slowly as a full drop, and its 0.375 uA tail slewed a 1.3 V rise too slowly. With 0.8 and 0.6 Mohm zeros, a 0.5 uA tail folded at 1.5 times, a 6/2 PMOS and 4/1 NMOS output for phase margin and a 6 um mirror for loop gain, the held output moves 0.075 LSB at ss devices and 85 C (held bench, schematic followers), phase margin 62.7 deg at ff_hot at the least, and the power row reads 24.0 uW at tt.
 - **Range bench at tt's trim.** Run at every corner with the bank at tt's trim (1595), the range bench found code 884 after code 0 and after 1023 0.47 LSB apart at ss_cold, while both followers tracked the node: the node itself kept a trace of the previous code, because with ss devices and res and cap high that trim leaves RC about a fifth long and the clear and the bits no longer halve the residue. At the trim that ss_cold's own search picks (471) the same figure is 0.18 LSB, and 0.065 LSB at ff_hot's (3305) (range bench through signoff sim, schematic followers). Each corner's range_next row now runs at its own calibrated trim.
+- **Wide cascode alone.** A 4/1 cascode in the followers lowered the folding node, and the native pair was left 0.07 V at the top of the range at ff_hot (46 dB of loop gain). The cascode gate now sits 90 mV under vbp (90 kohm).
+- **Regular-Vt output PMOS.** It raised the loop gain to 87 dB at ff_hot but left the floating pair 11 mV at ss_cold and 27 degrees of phase margin. The output devices stay lvt.
+- **Short cascode and offset.** A 4/1 cascode let the first follower's offset vary 1.1 mV across the range at ff_hot (chain error 0.73 LSB). A 4/2 cascode gives 0.31 mV and 0.61 LSB.
+- **Folding current under the tail.** L = 8 folding sources carrying 0.8 of the tail starved the second follower's cascode on full-range slews: chain history 0.54 to 0.73 LSB at the cold, high-RC crossings. The folding current is kept near the tail.
+- **Function bench time limit.** The longer whole-circuit run (27 frames against 14.5) passed the bench's 25-minute limit on a loaded machine; the limit is now 60 minutes.
+- **Follower loop gain, attempts.** At ff_hot, first and second follower (stability bench, schematic followers): committed design 64.5 and 58.0 dB; cascodes 4/1, 56.5 and 46.3 dB; wide cascodes with a smaller cascode-gate resistor, 69.8 and 62.6 dB; output PMOS 12/2 and 4.5/2 with an 8/2 cascode, 73.8 and 70.3 dB; folding sources at L = 8 and a 4/2 first cascode, with the faster second follower, 76.1 and 74.4 dB, and at least 74.4 dB at every corner.
