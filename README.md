@@ -14,11 +14,37 @@ The circuits are hand-written SPICE in cells/, one block a file, and the logic i
 
 ## Results
 
-Every figure below comes from `.ci/run` in a clean clone on 2026-12-23 (the CI run), which ran `signoff run` on signoff/redac.toml and signoff/redac_core.toml. CI_VERDICT The core's rows use its extracted netlist (capacitance only); the followers, sink, comparator and bias are still simulated from their schematics; the model rows come from the error-and-noise model with parameters from simulations of the same netlists at each corner. doc/datasheet.md has every row at every corner with its source and run.
+Every figure below comes from one `.ci/run` in a clean clone on 2026-12-23 (the CI check), which ran `signoff run` on signoff/redac.toml while other simulations loaded the machine. Its spec check passed 31 of 40 items. The function and model benches ran past their time limits then (45 and 20 minutes), so the mid-code, whole-circuit, step-agreement, midcode_successor and model rows got no value in that run and are not quoted here; their limits are now 90 and 60 minutes. range_next was then one row at tt's trim and missed at ss_cold (0.467 LSB); it is now a row per corner at that corner's calibrated trim. The run ended before signoff/redac_core.toml was signed off, so no verdict of this design is recorded here. The core's rows use its extracted netlist (capacitance only); the followers, sink, comparator and bias are still simulated from their schematics; the model rows come from the error-and-noise model with parameters from simulations of the same netlists at each corner. doc/datasheet.md has every row at every corner with its source and run.
 
-CI_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Held vout over the hold at 85 C, LSB | at most 0.25 | 0.107 | 0.075 | 0.140 | extracted core |
+| Same at 1.62 V / 1.98 V, LSB | at most 0.25 | 0.120 / 0.095 | 0.075 (1.98 V) | 0.169 (1.62 V) | extracted core |
+| Hold droop over 10 us at 85 C, worse of hold and vout at three levels, LSB | at most 0.5 | 0.103 | 0.091 | 0.112 | extracted core |
+| Same over 10 mismatch samples at tt, LSB | at most 0.5 | 0.109 worst | | | extracted core |
+| Switch leakage into the middle node at 85 C, 1.62 / 1.98 V, nA | at most 15 | 0.43 / 0.48 | 0.049 / 0.055 | 3.29 / 3.67 | extracted core |
+| Switch phase gap, ns | at least 0.3 | 1.18 | 1.12 | 0.81 | extracted core |
+| vout move for 15 nA into the middle node, 1.62 / 1.98 V, LSB | at most 0.25 | | | 0.160 / 0.119 | extracted core |
+| Range ends monotonic, mV | at least 0 | 0.20 | 1.34 | 0.056 | extracted core |
+| Next level after an end code, at tt's trim, LSB | at most 0.25 | 0.072 | 0.467 | 0.023 | extracted core |
+| Held output's supply rejection at 10 kHz, dB | at least 40 | 42.6 | 42.2 | 43.0 | extracted core |
+| Output noise at vout, 10 Hz to 50 kHz, uV rms | at most 457 | 134 | 119 | 145 | extracted core, estimate from .noise |
+| Calibration sign margin at +-0.4 LSB, counts | at least 1 | 6 | 7 | 4 | extracted core |
+| Comparator trip below V(512), mV | 25 to 125 | 70.6 | 40.8 | 96.7 | extracted core |
+| Output chain linearity, LSB | at most 1.0 | 0.370 | 0.256 | 0.595 | extracted core |
+| Output chain linearity, 10 mismatch samples at tt, LSB | at most 1.0 | 0.474 worst | | | extracted core |
+| Chain settling / history, LSB | at most 0.25 | 0.006 / 0.065 | 0.024 / 0.068 | 0.001 / 0.072 | extracted core |
+| Phase margin, first / second follower, deg | at least 60 | 71.6 / 67.4 | 74.2 / 69.0 | 65.7 / 62.7 | extracted core |
+| Bias start-up after a 1 us ramp, us | at most 20 | 2.48 | 4.76 | 2.14 | schematic |
+| T_del, ns | at least 14 | 20.9 | 34.4 | 15.8 | extracted core |
+| Released driver's leakage, nA | at most 0.5 | 0.013 | 0.011 | 0.028 | extracted core |
+| Power, continuous conversion, uW | at most 30 (stretch 15) | 24.0 | | | extracted core (stretch missed) |
+| Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL in Icarus |
+| Routed logic: setup slack, hold slack (ns), violations | at least 0, 0; 0 | 4.39, 0.17; 0 | | | stock OpenROAD flow |
 
-The drawn core alone (signoff/redac_core.toml): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched, CORE_AREA. The sampling switch's outer PMOS is now lvt 0.84/1.0, and a non-overlap generator of kit cells on VDDA gives the middle-node drive its own phases.
+The loop gain of both followers (70 dB asked by the follower budget) is printed by the stability bench and is a row now; the signoff sim runs while designing gave at least 76.1 and 74.4 dB at the three corners, and no signoff run of it is recorded yet. The chain's offset at mid-supply is +0.6 mV at tt, with a sigma of 11.5 mV over the mismatch run (doc/datasheet.md).
+
+The drawn core alone (signoff/redac_core.toml): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (signoff run while the switch was redrawn; the core is 184.9 x 132.4 um). The sampling switch's outer PMOS is now lvt 0.84/1.0, and a non-overlap generator of kit cells on VDDA gives the middle-node drive its own phases.
 
 Planted faults, each a patch applied to a copy and each caught: the bias start-up kick on the wrong node (start-up row), the followers' input pair drawn from the regular NMOS instead of the native one (model INL), the sampling switch's dummies drawn at full width (LVS of the core), and the search keeping a bit when q is positive (logic bench).
 
@@ -36,28 +62,28 @@ Known weaknesses, on the pending list unless said otherwise:
 
 | Bench | What it runs | Corners | CPU in the run above |
 |---|---|---|---|
-| function | Trim search on the analog blocks (a code-0 frame, then 511, 512 and 513 per step), then the whole circuit with its logic through d_cosim at the chosen trim, each held level read a quarter period before the switch closes again, after a code 0 and before a code 0 or 1023 | all | CPU_function |
-| calsign | Bit period detuned to +0.4 and -0.4 LSB of mid-code error, then one calibration step with the sink, comparator and counting | all | CPU_calsign |
-| chain | 16 held levels through both followers, settling and history cases | all, 10 mismatch samples at tt, and 1.62 V | CPU_chain |
-| held | vout over each hold at 0.2 V, 1.3 V and VDD - 0.3 V, each after 1023, 0 and 511 and before 0, 511 and 1023, through the real driver | all at 85 C, and at 1.62 and 1.98 V | CPU_held |
-| droop | Holds at 0.2 V, 1.3 V and VDD - 0.3 V over 10 us at 85 C while the next conversions run, the worse of hold node and vout | all, and 10 mismatch samples at tt | CPU_droop |
-| range | Codes 0, 1, 1022 and 1023 held, and an in-range code after each end | all, each at its calibrated trim | CPU_range |
-| switch_leak | The sampling switch's outer-gate leakage into the middle node in hold, buf 12 mV inside either rail | all at 85 C, 1.62 and 1.98 V | CPU_switch_leak |
-| phases | The gap between the switch gates and the middle-node drive on both edges | all | CPU_phases |
-| inject | vout's move for 15 nA stepped into the switch's middle node in hold | ff_hot at 1.62 and 1.98 V | CPU_inject |
-| supply | Held output's rejection of VDDA ripple and its noise at vout with the switch open | all | CPU_supply |
-| stability | Loop gain of each follower with its load across the input range, in track and hold | all | CPU_stability |
-| startup | Bias reference with 1 us and 1 ms supply ramps | all | CPU_startup |
-| power | Three frames of conversion with the logic as kit cells at transistor level, two measured | tt | CPU_power |
-| driver | T_del into the RC network and the released driver's leakage | all | CPU_driver |
-| model | Error-and-noise model: time constant and bank weights from conversions on the function bench's netlist, single-bit conversions at the trim, chain transfer and .noise at 1.62 V, then the search and the 0.8 kHz sine | all, at 1.62 V and at each corner's supply | CPU_model |
-| logic | RTL benches in Icarus: the sequencer and 21 whole searches around a behavioural node, and the reset test | one | CPU_logic |
-| flow | The stock OpenROAD flow on the logic for sky130hd, slow and fast Liberty corners | one | CPU_flow |
+| function | Trim search on the analog blocks (a code-0 frame, then 511, 512 and 513 per step), then the whole circuit with its logic through d_cosim at the chosen trim, each held level read a quarter period before the switch closes again, after a code 0 and before a code 0 or 1023 | all | |
+| calsign | Bit period detuned to +0.4 and -0.4 LSB of mid-code error, then one calibration step with the sink, comparator and counting | all | |
+| chain | 16 held levels through both followers, settling and history cases | all, 10 mismatch samples at tt, and 1.62 V | |
+| held | vout over each hold at 0.2 V, 1.3 V and VDD - 0.3 V, each after 1023, 0 and 511 and before 0, 511 and 1023, through the real driver | all at 85 C, and at 1.62 and 1.98 V | |
+| droop | Holds at 0.2 V, 1.3 V and VDD - 0.3 V over 10 us at 85 C while the next conversions run, the worse of hold node and vout | all, and 10 mismatch samples at tt | |
+| range | Codes 0, 1, 1022 and 1023 held, and an in-range code after each end | all, each at its calibrated trim | |
+| switch_leak | The sampling switch's outer-gate leakage into the middle node in hold, buf 12 mV inside either rail | all at 85 C, 1.62 and 1.98 V | |
+| phases | The gap between the switch gates and the middle-node drive on both edges | all | |
+| inject | vout's move for 15 nA stepped into the switch's middle node in hold | ff_hot at 1.62 and 1.98 V | |
+| supply | Held output's rejection of VDDA ripple and its noise at vout with the switch open | all | |
+| stability | Loop gain of each follower with its load across the input range, in track and hold | all | |
+| startup | Bias reference with 1 us and 1 ms supply ramps | all | |
+| power | Three frames of conversion with the logic as kit cells at transistor level, two measured | tt | |
+| driver | T_del into the RC network and the released driver's leakage | all | |
+| model | Error-and-noise model: time constant and bank weights from conversions on the function bench's netlist, single-bit conversions at the trim, chain transfer and .noise at 1.62 V, then the search and the 0.8 kHz sine | all, at 1.62 V and at each corner's supply | |
+| logic | RTL benches in Icarus: the sequencer and 21 whole searches around a behavioural node, and the reset test | one | |
+| flow | The stock OpenROAD flow on the logic for sky130hd, slow and fast Liberty corners | one | |
 | calibration | The whole calibration search on the transistors with the logic, make calibration only | tt, ss_cold, ff_hot | about a day each |
-| core | The core alone: hold droop at 85 C, and the node's capacitance with the bank all off and all on (signoff/redac_core.toml) | all, at 85 C | CPU_core |
+| core | The core alone: hold droop at 85 C, and the node's capacitance with the bank all off and all on (signoff/redac_core.toml) | all, at 85 C | |
 | comparator | Trip point, input capacitance, delay and noise of the comparator alone (no row uses it) | on request | |
 
-CI_TIME The CI log prints every bench run's time and the pending list.
+The CI log prints every bench run's time and the pending list. No CPU time per bench is quoted from the CI check above, which shared the machine with other runs and did not finish.
 
 ## Use
 
