@@ -86,9 +86,10 @@ def table(values, limits, run_name):
         if row not in limits:
             raise DatasheetError(f"row {row} has no limit in the configuration")
         by_corner = cells.setdefault((row, condition, unit), {})
-        if condition.startswith("sample "):
+        if condition.startswith("sample ") or " sample " in condition:
             # mismatch samples: the worst of them against the limit
-            by_corner = cells.setdefault((row, "worst mismatch sample", unit), {})
+            shared = condition.split("sample ")[0].strip()
+            by_corner = cells.setdefault((row, f"{shared} worst mismatch sample".strip(), unit), {})
             _, low, high, _ = limits[row]
             if corner in by_corner:
                 value = max(value, by_corner[corner]) if high is not None else min(value, by_corner[corner])

@@ -96,3 +96,10 @@ def test_output_needs_samples_and_figures(tmp_path):
     (run / "spec/chain/ff_hot/post.log").write_text("chain: a measure failed\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.chain_fit(run / "spec/chain/ff_hot/post.log")
+
+
+def test_worst_sample_with_a_condition():
+    samples = [("droop", "tt temp=85 sample 1", 0.3, "LSB"), ("droop", "tt temp=85 sample 2", 0.1, "LSB")]
+    rows = datasheet.table(samples, LIMITS, "run")
+    assert any(row.startswith("| droop | temp=85 worst mismatch sample |") and "| 0.3 |" in row for row in rows)
+    assert not any("sample 2" in row for row in rows)

@@ -74,16 +74,7 @@ The table is written by scripts/datasheet.py (`make datasheet`) from the spec/va
 | held_output_steady | temp=85 | at most 0.25 | LSB | 0.107 | 0.07503 | 0.1402 | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
 | held_output_steady_low_supply | temp=85 vdd=1.62 | at most 0.25 | LSB | 0.1195 |  | 0.1694 | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
 | held_output_steady_high_supply | temp=85 vdd=1.98 | at most 0.25 | LSB | 0.09516 | 0.0753 |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 1 | at most 0.5 | LSB | 0.1087 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 2 | at most 0.5 | LSB | 0.1041 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 3 | at most 0.5 | LSB | 0.103 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 4 | at most 0.5 | LSB | 0.1041 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 5 | at most 0.5 | LSB | 0.1047 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 6 | at most 0.5 | LSB | 0.107 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 7 | at most 0.5 | LSB | 0.1018 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 8 | at most 0.5 | LSB | 0.1041 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 9 | at most 0.5 | LSB | 0.103 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
-| hold_droop_mismatch | temp=85 sample 10 | at most 0.5 | LSB | 0.1041 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
+| hold_droop_mismatch | temp=85 worst mismatch sample | at most 0.5 | LSB | 0.1087 |  |  | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
 | range_monotonic |  | at least 0 | mV | 0.2025 | 1.344 | 0.05571 | met | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
 | range_next |  | at most 0.25 | LSB | 0.07168 | 0.4671 | 0.02312 | missed | extracted core, other blocks from schematics | CI check 2026-12-23, signoff run redac |
 <!-- end of rows -->
