@@ -242,7 +242,7 @@ The signed-off design (every row met, core drawn and extracted) was read again a
      - No bench covered codes outside the rated range or what they do to the next level
      - B
      - The datasheet states the rated range; codes 0 and 1023 are shown monotonic and harmless to the next level
-     - range_ends (range bench) at every corner
+     - range_monotonic and range_next, range_next_ss_cold, range_next_ff_hot (range bench) at every corner, the latter at each corner's calibrated trim
    * - R30
      - The model's held noise (711 uV rms at tt) holds SINAD 4 to 6 dB under the quantisation limit
      - B
