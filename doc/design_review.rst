@@ -295,3 +295,40 @@ Review of the next-phase plan
      - B
      - Started first, in the background, one corner a core, with a time limit from a measured step
      - doc/calibration.md records each run and its trim code beside the function bench's
+
+Review of the held-output design
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - The second follower has 62.7 deg at ff_hot without mismatch, 56.8 to 66.2 deg over 20 mismatch samples there, and 57.9 deg at the crossing with ss devices, res and cap low, -40 C and 1.62 V; its class-AB idle current rests on 0.42 um diodes in other model bins than the output devices
+     - A
+     - At least 65 deg at every corner without mismatch, and class-AB diodes built from the output devices' own unit finger so that the idle ratio is a finger count
+     - a stability row over 10 fixed-seed mismatch samples at ff_hot (at least 60 deg) and crossing_pm_second at all six crossings; not built yet (crossing_pm_second on the pending list)
+   * - R39
+     - Without the MIM overlap that Magic counts twice, the search at the low-RC crossing needs about 102.6% of the bank, so the trim runs out in silicon
+     - A
+     - The bank's span grows by about 10% with its finest step under 0.03% of RC and its redundancy kept, the bank is drawn again and the fixed capacitor re-centred
+     - the function bench at the two RC-extreme crossings with at least 5% of the span free at each end, on the extraction and by a recorded estimate without the overlap; not built yet (bank_headroom on the pending list)
+   * - R40
+     - CI took 6829 s against the 7200 s in which a run must finish to land, with 220 CPU-minutes in the spec check and the model bench rerun at every corner for a planted fault
+     - A for the project
+     - The model takes its parameters from short block simulations, the trim search runs on the smallest deck that carries every load on the node, and the whole circuit runs over as few frames as its figures need
+     - the CI log: each bench's CPU time, each configuration's total, the grand total and the wall time, under 25 minutes on 8 cores and 150 CPU-minutes in all
+   * - R41
+     - In hold the inner switch gate sees the second follower's offset (sigma about 11 mV, up to +33 mV at ff_hot) for the whole hold, which is small over 10 us but not over the 300 us refresh gap of a recalibration
+     - B
+     - The recalibration's hold row runs over mismatch samples at ff_hot and 85 C, and the follower's offset is lowered where that row needs it
+     - recal_hold with mismatch samples, with the recalibration; not built yet (recalibration on the pending list)
+   * - R42
+     - The class-AB followers bent the chain's offset by up to 3.1 mV above about 1.0 V, tripling the chain's error (0.370, 0.256 and 0.595 LSB) and taking the model's SFDR at ff_hot to 60.1 dB
+     - A for the model rows, B for the chain row
+     - The followers keep their loop gain to the top of the range, with headroom for the folding sources, the native pair and the output PMOS's cascode
+     - chain_linearity at most 0.2 LSB at every corner as a design target, the model's SFDR stretch row met again, and the chain bench's offset against its input; not built yet
