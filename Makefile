@@ -19,14 +19,19 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration runs under scripts/bench_times.py, which samples its processes' CPU and prints each
+# bench's CPU and wall time; build/cpu holds one record per configuration for the total.
 test: all pytest logic-test
-	@for config in signoff/*.toml; do \
+	@rm -rf build/cpu; status=0; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config; status=$$?; \
-	  $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  $(PYTHON) scripts/bench_times.py run build/signoff/$$name build/cpu/$$name.json -- $(SIGNOFF) run $$config; \
+	  status=$$?; [ $$status -eq 0 ] || break; \
+	done; \
+	$(PYTHON) scripts/bench_times.py total build/cpu/*.json || [ $$status -ne 0 ] || status=1; \
+	exit $$status
 
 # Each block's shortest bench once at the crossings of the specification's ranges; writes doc/crossings.md
 crossings: all
