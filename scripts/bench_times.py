@@ -16,6 +16,7 @@ PAIRS = (("run.sp", "run.log"), ("header.spice", "command.log"))
 INTERVAL = 0.2
 TICKS = os.sysconf("SC_CLK_TCK")
 OWN = "signoff own and other"
+CHECKS = {"cells": "check extraction and lvs", "drc": "check drc", ".": "run folder"}
 
 
 class AccountingError(Exception):
@@ -104,7 +105,7 @@ def place(folder, path):
     if path is None:
         return None
     try:
-        parts = Path(os.path.abspath(path)).relative_to(os.path.abspath(folder)).parts
+        parts = Path(os.path.realpath(path)).relative_to(os.path.realpath(folder)).parts
     except ValueError:
         return None
     return "/".join(parts[:2]) if parts[:1] in (("spec",), ("faults",)) else "/".join(parts[:1]) or "."
@@ -119,7 +120,7 @@ def name(place):
         return f"bench {rest}"
     if top == "faults" and rest:
         return f"fault {rest}"
-    return f"check {place}"
+    return CHECKS.get(place, f"check {place}")
 
 
 def copies(folder):
@@ -131,10 +132,10 @@ def copies(folder):
         except OSError:
             continue
         if line.startswith("cd ") and " && " in line:
-            copy = Path(line[3:].partition(" && ")[0])
+            copy = Path(os.path.realpath(line[3:].partition(" && ")[0]))
 
             # never the project itself, whose processes belong to the whole run
-            if copy.is_absolute() and copy not in Path(os.path.abspath(folder)).parents:
+            if copy not in Path(os.path.realpath(folder)).parents:
                 found[copy] = place(folder, command.parent)
     return found
 
@@ -170,6 +171,7 @@ class Sampler:
         if not self.scanned:
             self.copies.update(copies(self.folder))
             self.scanned = True
+        path = Path(os.path.realpath(path))
         return next((self.copies[copy] for copy in (path, *path.parents) if copy in self.copies), None)
 
     def take(self, table):

@@ -109,6 +109,7 @@ def test_names():
     assert bench_times.name("spec/model") == "bench model"
     assert bench_times.name("faults/follower_pair_not_native") == "fault follower_pair_not_native"
     assert bench_times.name("drc") == "check drc"
+    assert bench_times.name("cells") == "check extraction and lvs"
     assert bench_times.place("/b/redac", "/b/redac/faults/x/spec/startup/tt") == "faults/x"
     assert bench_times.place("/b/redac", "/b/redac_core/spec/core") is None
 
