@@ -7,6 +7,7 @@ is an estimate from .noise spectra of the blocks at their operating points."""
 import os
 import resource
 import sys
+import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -21,10 +22,18 @@ CHAIN_CODES_MODEL = (128, 896)
 SINE_LOW, SINE_HIGH, SINE_HZ, SINE_VDD = 0.25, 1.30, 800.0, 1.62
 SAMPLE_RATE = 1.0 / frames.frame_length()
 RECORD = 2000
-FIT_TRIMS = (0,) + tuple(1 << bit for bit in range(function.TRIM_BITS))
-LOCAL_BITS = 6
 BIT_CODES = tuple(1 << bit for bit in range(frames.BITS))
-CHAIN_FIT_CODES = (160, 384, 640, 768, 832, 896, 1023)
+# a code-0 frame after the one that follows the operating point, then the time constant's pair, each bit
+# alone and full scale for T_del
+FIT_CODES = (0, 0, 511, 512) + BIT_CODES[:-1] + (1023,)
+CHECK_CODES = (0, 511, 512, 513) + CHAIN_CODES_MODEL + (0,)
+CHAIN_LEVELS = 21
+CHAIN_LOW, CHAIN_HEADROOM = 0.2, 0.3
+CHAIN_SOURCE_LENGTH = 100.0             # um of res_high_po at w = 1.41 um, about 23 kohm
+# The chain deck idles between the switch's edges, so it takes a longer step than the conversions: at tt
+# and 1.8 V its held levels moved by 0.001 to 0.013 LSB against the conversions' 10 ns at half the CPU.
+CHAIN_STEP = "50n"
+AC_HZ = 1e4
 MAJORITY_BITS = 3
 SUBSTEPS = 16
 SEED = 1
@@ -46,8 +55,7 @@ class Parameters:
     tdel: float
     offset: float = 0.0                 # every read, from the release kick
     bit_error: np.ndarray = field(default_factory=lambda: np.zeros(frames.BITS))
-    chain: np.ndarray = field(default_factory=lambda: np.array([1.0, 0.0]))
-    chain_span: tuple = (0.0, 10.0)
+    chain: np.ndarray = field(default_factory=lambda: np.array([[0.0, 10.0], [0.0, 10.0]]))  # node, held vout
     held_noise: float = 0.0             # followers and hold capacitor, V rms on a held sample
     comparator_fast: float = 0.0        # V rms per trip, noise faster than the window around a crossing
     comparator_slow: object = None      # f -> V^2/Hz below that window, input-referred
@@ -112,8 +120,14 @@ def carry(trim, parameters):
 
 
 def held(node, parameters):
-    """The output chain's transfer: held vout for a node level."""
-    return np.polyval(parameters.chain, node)
+    """The output chain's transfer: held vout for a node level, straight between the table's levels and
+    beyond its ends."""
+    levels, output = parameters.chain
+    node = np.asarray(node, float)
+    inside = np.interp(node, levels, output)
+    below = output[0] + (node - levels[0]) * (output[1] - output[0]) / (levels[1] - levels[0])
+    above = output[-1] + (node - levels[-1]) * (output[-1] - output[-2]) / (levels[-1] - levels[-2])
+    return np.where(node < levels[0], below, np.where(node > levels[-1], above, inside))
 
 
 def sequence(codes, trim, parameters, first=0.0, codes_only=False):
@@ -270,17 +284,29 @@ def sine_figures(trim, parameters, rng, samples=RECORD, record=None):
 
 
 # PARAMETER FITS
-def fit_tau(low, high, trim, parameters, start=0.0):
-    """Time constant at a trim whose V(511) / V(512), with the other parameters, matches the simulated one."""
-    wanted = low / high
-    guess = parameters.tau(trim)
+def scaled(parameters, scale):
+    return replace(parameters, fixed_tau=parameters.fixed_tau * scale, bank_tau=parameters.bank_tau * scale)
 
-    def ratio(tau):
-        trial = replace(parameters, fixed_tau=tau, bank_tau=np.zeros_like(parameters.bank_tau))
-        read = sequence([511, 512], 0, trial, first=start, codes_only=True)
-        return read[0] / read[1] - wanted
 
-    lower, upper = 0.5 * guess, 2.0 * guess
+def fit_scale(measured, codes, trim, parameters):
+    """Factor on every time constant that makes the model's V(511) / V(512) match the measured one.
+
+    measured holds the node level of each frame of codes, converted in that order at trim."""
+    codes, measured = list(codes), np.asarray(measured, float)
+    if len(measured) != len(codes) or not np.all(np.isfinite(measured)):
+        raise ValueError("one finite node level is needed for each code")
+    if 511 not in codes or 512 not in codes:
+        raise ValueError("the time constant needs codes 511 and 512")
+    low, high = codes.index(511), codes.index(512)
+    if not measured[high] > 0:
+        raise ValueError(f"V(512) = {measured[high]} V is not positive")
+    wanted = measured[low] / measured[high]
+
+    def ratio(scale):
+        read = sequence(codes, trim, scaled(parameters, scale), codes_only=True)
+        return read[low] / read[high] - wanted
+
+    lower, upper = 0.5, 2.0
     if ratio(lower) * ratio(upper) > 0:
         raise ValueError(f"no time constant at trim {trim} gives V(511)/V(512) = {wanted:.6f}")
     for _ in range(40):
@@ -292,53 +318,52 @@ def fit_tau(low, high, trim, parameters, start=0.0):
     return (lower + upper) / 2
 
 
-def fit_bank(taus, trims=FIT_TRIMS):
-    """Fixed time constant and each bank bit's share from time constants at trims 0 and 1 << bit."""
-    taus = np.asarray(taus, float)
-    design = np.array([[1.0] + [(trim >> bit) & 1 for bit in range(function.TRIM_BITS)] for trim in trims])
-    solution, *_ = np.linalg.lstsq(design, taus, rcond=None)
-    return solution[0], solution[1:]
-
-
-def local_trims(trim):
-    """The trim and the trim with each of the lowest bank bits flipped."""
-    return (trim,) + tuple(trim ^ 1 << bit for bit in range(LOCAL_BITS))
-
-
-def refit_low_bank(taus, trims, fixed_tau, bank_tau):
-    """Fixed time constant and the lowest bank bits from time constants around one trim, the higher bits kept.
-
-    A low bit fitted against trim 0 is a difference of two time constants far apart, lost in their errors,
-    so it is taken instead where the search ends."""
-    taus, bank_tau = np.asarray(taus, float), np.array(bank_tau, float)
-    bits = np.array([[(trim >> bit) & 1 for bit in range(len(bank_tau))] for trim in trims], float)
-    rest = taus - bits[:, LOCAL_BITS:] @ bank_tau[LOCAL_BITS:]
-    design = np.column_stack([np.ones(len(trims)), bits[:, :LOCAL_BITS]])
-    if np.linalg.matrix_rank(design) < design.shape[1]:
-        raise ValueError(f"trims {trims} do not separate the lowest {LOCAL_BITS} bank bits")
-    solution, *_ = np.linalg.lstsq(design, rest, rcond=None)
-    bank_tau[:LOCAL_BITS] = solution[1:]
-    return solution[0], bank_tau
+def bank_from_capacitance(resistance, zero_farads, bit_farads):
+    """Fixed time constant and each bank bit's from the node's small-signal R and C, the bank off and each
+    bit on alone."""
+    bit_farads = np.asarray(bit_farads, float)
+    if bit_farads.shape != (function.TRIM_BITS,) or not np.all(np.isfinite(bit_farads)):
+        raise ValueError(f"need {function.TRIM_BITS} finite bank capacitances")
+    if not (resistance > 0 and zero_farads > 0):
+        raise ValueError(f"resistance {resistance} and capacitance {zero_farads} must be positive")
+    added = bit_farads - zero_farads
+    if np.any(added <= 0):
+        raise ValueError(f"bank bits {np.flatnonzero(added <= 0).tolist()} add no capacitance")
+    return resistance * zero_farads, resistance * added
 
 
 def fit_bits(measured, codes, trim, parameters):
     """The offset of every read (code 0) and each code bit's level error beyond it: the single-bit conversions
     on transistors less the model's.
 
-    measured maps each code of the sequence codes, converted in that order at trim, to its node level."""
+    measured holds the node level of each frame of codes, converted in that order at trim; the offset is
+    taken from the last code-0 frame."""
+    codes, measured = list(codes), np.asarray(measured, float)
+    if len(measured) != len(codes) or not np.all(np.isfinite(measured)):
+        raise ValueError("one finite node level is needed for each code")
+    missing = [code for code in (0,) + BIT_CODES if code not in codes]
+    if missing:
+        raise ValueError(f"codes {missing} are missing")
     bare = replace(parameters, offset=0.0, bit_error=np.zeros(frames.BITS))
-    model = dict(zip(codes, sequence(codes, trim, bare, codes_only=True)))
-    offset = measured[0] - model[0]
-    return offset, np.array([measured[code] - model[code] - offset for code in BIT_CODES])
+    model = sequence(codes, trim, bare, codes_only=True)
+    error = measured - model
+    zero = len(codes) - 1 - codes[::-1].index(0)
+    offset = error[zero]
+    return offset, np.array([error[codes.index(code)] - offset for code in BIT_CODES])
 
 
-def fit_chain(node, output, vdd):
-    """Cubic of held vout against the node over the followers' range."""
+def chain_table(node, output):
+    """The output chain's transfer as a table of node levels, rising, and their held vout."""
     node, output = np.asarray(node, float), np.asarray(output, float)
-    inside = (node > 0.15) & (node < vdd - 0.25)
-    if inside.sum() < 5:
-        raise ValueError("too few chain levels inside the followers' range")
-    return np.polyfit(node[inside], output[inside], 3), (float(node[inside].min()), float(node[inside].max()))
+    if node.shape != output.shape or node.ndim != 1 or len(node) < 5:
+        raise ValueError("the chain needs five or more pairs of node and held levels")
+    if not (np.all(np.isfinite(node)) and np.all(np.isfinite(output))):
+        raise ValueError("the chain's levels must be finite")
+    order = np.argsort(node)
+    node, output = node[order], output[order]
+    if np.any(np.diff(node) <= 0):
+        raise ValueError("the chain's node levels must differ")
+    return np.vstack([node, output])
 
 
 def crossing_jitter(frequency, density, slope, rng, trials=300, step=1e-9):
@@ -401,7 +426,8 @@ def conversion_deck(codes, trims, vdd):
 
 
 def node_deck(vdd, volts, trim):
-    """The node forced by a source: its capacitance (AC), leakage once released (DC) and the sink's current."""
+    """The node forced by a source: its capacitance (AC), leakage once released (DC) and the sink's current,
+    then at mid-supply its conductance and capacitance with the bank off and each bank bit on alone."""
     lines = [function.hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}", f"Vnode node 0 dc {vdd / 2} ac 1",
              f"Vhold hold 0 dc {vdd / 2}"]
     lines += function.digital("bit", "bit", "0")
@@ -417,15 +443,63 @@ def node_deck(vdd, volts, trim):
     control = ["set num_threads=1"]
     # The capacitance is taken with the driver holding its side of R low, because while a code converts the
     # driver's own junctions hang on the driven end and never load the node; leakage is taken released.
+    farads = f"i(vnode) / (2 * pi * {AC_HZ:g})"
     for index, level in enumerate(volts):
-        control += [f"alter vnode dc = {level:.6f}", "alter vrel dc = 0", "ac lin 1 10k 10k",
-                    f"let cnode{index} = -imag(i(vnode)) / (2 * pi * 1e4)", f"print cnode{index}",
+        control += [f"alter vnode dc = {level:.6f}", "alter vrel dc = 0", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                    f"let cnode{index} = -imag({farads})", f"print cnode{index}",
                     f"alter vrel dc = {vdd}", "op", f"let leak{index} = -i(vnode)", f"print leak{index}"]
     middle = 0.5 * vdd
     control += [f"alter vsink dc = {vdd}", f"alter vnode dc = {middle:.6f}", "op", "let sinking = -i(vnode)",
-                "print sinking"]
+                "print sinking", "alter vsink dc = 0", "alter vrel dc = 0"]
+
+    # bank
+    control += [f"alter vt{k} dc = 0" for k in range(function.TRIM_BITS)]
+    control += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", "let conductance = -real(i(vnode))", "print conductance",
+                f"let czero = -imag({farads})", "print czero"]
+    for k in range(function.TRIM_BITS):
+        control += [f"alter vt{k} dc = {vdd}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                    f"let cbank{k} = -imag({farads})", f"print cbank{k}", f"alter vt{k} dc = 0"]
     lines.append(".control\n" + "\n".join(control) + "\n.endc")
     return "\n".join(lines), middle
+
+
+def chain_levels(vdd, count=CHAIN_LEVELS):
+    return np.linspace(CHAIN_LOW, vdd - CHAIN_HEADROOM, count)
+
+
+def chain_deck(vdd, levels, trim):
+    """Every analog block with the driver released and the node forced through res_high_po, one level a frame
+    in rising order; the switch tracks and holds as in a conversion and vout is read where a conversion reads it.
+
+    The first frame only settles the first level, and the last ends once the level before it is read."""
+    steps = [levels[0]] + list(levels) + [levels[-1]]
+    length, period = frames.frame_length(), frames.PERIOD
+    _, _, samp = frames.levels([0] * len(steps))
+    points = [(0.0, steps[0])]
+    for frame, level in enumerate(steps[1:], 1):
+        points += [(frame * length, steps[frame - 1]), (frame * length + 100e-9, level)]
+    lines = [function.hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}",
+             "Vlevel level 0 pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")",
+             f"Xsource level node 0 sky130_fd_pr__res_high_po w=1.41 l={CHAIN_SOURCE_LENGTH:g}"]
+    lines += function.digital("bit", "bit", "0")
+    lines += function.digital("rel", "rel", f"{vdd}")
+    lines += function.digital("samp", "samp", frames.pwl(samp, vdd))
+    lines += function.digital("sink", "sink_en", "0", cell="sky130_fd_sc_hd__buf_1")
+    lines += function.digital("pwr", "comp_pwr", "0", cell="sky130_fd_sc_hd__buf_1")
+    for k in range(function.TRIM_BITS):
+        lines += function.digital(f"t{k}", f"t{k}", f"{vdd if trim >> k & 1 else 0}", cell="sky130_fd_sc_hd__buf_1")
+    lines.append("Xanalog VDDA 0 bit rel samp sink_en comp_pwr " + " ".join(f"t{k}" for k in range(function.TRIM_BITS))
+                 + " comp_q node hold vout redac_analog")
+    lines.append("* rated output load")
+    lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
+    for index in range(len(levels)):
+        frame = index + 1
+        lines.append(f".meas tran node{index} find v(node) at={frames.sample_time(frame):.6e}")
+        lines.append(f".meas tran held{index} find v(vout) at={(frame + 1) * length + 12.5 * period:.6e}")
+    end = (len(steps) - 1) * length + 12.6 * period
+    lines.append(f".tran 10n {end:.6e} 0 {CHAIN_STEP}")
+    lines.append(".control\nset num_threads=1\nrun\n.endc")
+    return "\n".join(lines)
 
 
 def comparator_deck(vdd):
@@ -513,21 +587,9 @@ class Bench:
                 for key in ("node", "held", "before", "after")}
 
 
-def fit_trims(bench, vdd, fit=FIT_TRIMS, name="fit_trims"):
-    """V(511) and V(512) at each fit trim, one deck, each trim after a code-0 frame."""
-    codes, trims = [0], [fit[0]]
-    for trim in fit:
-        codes += [511, 512, 0]
-        trims += [trim, trim, trim]
-    found = bench.conversions(name, codes, trims, vdd)
-    node = found["node"]
-    return [(node[1 + 3 * index], node[2 + 3 * index]) for index in range(len(fit))]
-
-
 def trimmed_codes(bench, name, trim, vdd, codes):
-    sequence_codes = [0] + list(codes) + [0]
-    found = bench.conversions(name, sequence_codes, [trim] * len(sequence_codes), vdd)
-    return {key: dict(zip(codes, values[1:len(codes) + 1])) for key, values in found.items()}
+    """Node, held, before and after levels of each frame of codes, converted in that order at one trim."""
+    return bench.conversions(name, list(codes), [trim] * len(codes), vdd)
 
 
 def held_step(held_levels):
@@ -540,12 +602,14 @@ def held_step(held_levels):
 
 
 def measure_parameters(bench, vdd, temperature, rng):
-    """Every parameter of the model from simulations at this corner and supply."""
+    """Every parameter of the model from simulations at this corner and supply, the time constants still
+    scaled only by the node's small-signal R."""
     volts = np.linspace(0.05, vdd - 0.05, 9)
     reference = 1 << (function.TRIM_BITS - 1)
     body, sink_level = node_deck(vdd, volts, reference)
     found = bench.run(body, "node", [f"cnode{index}" for index in range(len(volts))]
-                      + [f"leak{index}" for index in range(len(volts))] + ["sinking"])
+                      + [f"leak{index}" for index in range(len(volts))] + ["sinking", "conductance", "czero"]
+                      + [f"cbank{k}" for k in range(function.TRIM_BITS)])
     farads = np.array([found[f"cnode{index}"] for index in range(len(volts))])
     leak_amps = np.array([found[f"leak{index}"] for index in range(len(volts))])
     sink = found["sinking"] - np.interp(sink_level, volts, leak_amps)
@@ -553,8 +617,13 @@ def measure_parameters(bench, vdd, temperature, rng):
         raise ngspice.SimulationError(f"node capacitance out of range: {farads}")
     if not 1e-9 < sink < 1e-7:
         raise ngspice.SimulationError(f"sink current {sink:.3e} A out of range")
-    parameters = Parameters(vdd=vdd, fixed_tau=frames.PERIOD / np.log(2) * 0.8,
-                            bank_tau=np.full(function.TRIM_BITS, 0.01 * frames.PERIOD), node_volts=volts,
+    if not 1e3 < 1 / found["conductance"] < 1e7:
+        raise ngspice.SimulationError(f"node resistance {1 / found['conductance']:.4g} ohm out of range")
+    fixed_tau, bank_tau = bank_from_capacitance(1 / found["conductance"], found["czero"],
+                                                [found[f"cbank{k}"] for k in range(function.TRIM_BITS)])
+    print(f"node small-signal R {1 / found['conductance'] / 1e3:.3f} kohm, C with the bank off "
+          f"{found['czero'] * 1e12:.4f} pF")
+    parameters = Parameters(vdd=vdd, fixed_tau=fixed_tau, bank_tau=bank_tau, node_volts=volts,
                             node_farads=farads, reference_trim=reference, leak_amps=leak_amps,
                             sink_amps=sink, trip_volts=0.0, tdel=0.0,
                             temperature=temperature + 273.15)
@@ -588,70 +657,85 @@ def measure_parameters(bench, vdd, temperature, rng):
     return parameters
 
 
-def fit_time_constants(parameters, fitted, local=None):
-    """The bank from the fit trims, then its lowest bits again from local, (trims, levels) around the first
-    search's trim."""
-    taus = [fit_tau(low, high, trim, parameters) for trim, (low, high) in zip(FIT_TRIMS, fitted)]
-    parameters.fixed_tau, parameters.bank_tau = fit_bank(taus)
-    if local is not None:
-        trims, levels = local
-        taus = [fit_tau(low, high, trim, parameters) for trim, (low, high) in zip(trims, levels)]
-        parameters.fixed_tau, parameters.bank_tau = refit_low_bank(taus, trims, parameters.fixed_tau,
-                                                                   parameters.bank_tau)
-    return parameters
+def release_delay(fitted, trim, parameters):
+    """T_del from the node's fall in the 150 ns after the release, codes 512 and 1023 at trim.
+
+    The release kick is the same for both codes, so it cancels in their difference."""
+    before = dict(zip(FIT_CODES, fitted["before"]))
+    after = dict(zip(FIT_CODES, fitted["after"]))
+    gain = (after[1023] - after[512]) / (before[1023] - before[512])
+    if not 0 < gain < 1:
+        raise ngspice.SimulationError(f"the node does not fall during T_del (gain {gain:.4f})")
+    return float(-parameters.tau(trim) * np.log(gain))
+
+
+def fit_conversions(parameters, fitted, trim):
+    """Time constants, T_del, offset and code bit errors from the fit frames at one trim.
+
+    At one trim the bits' errors and the time constant trade against each other, so the time constants
+    are scaled with the offset alone first and each bit's error is what is left; the scale is then fitted
+    once more with the bits' errors in place, which keeps V(511) / V(512) where the transistors have it."""
+    node = fitted["node"]
+    parameters = scaled(parameters, fit_scale(node, FIT_CODES, trim, parameters))
+    parameters.tdel = release_delay(fitted, trim, parameters)
+    parameters.offset, _ = fit_bits(node, FIT_CODES, trim, parameters)
+    parameters = scaled(parameters, fit_scale(node, FIT_CODES, trim, parameters))
+    parameters.tdel = release_delay(fitted, trim, parameters)
+    parameters.offset, parameters.bit_error = fit_bits(node, FIT_CODES, trim, parameters)
+    return scaled(parameters, fit_scale(node, FIT_CODES, trim, parameters))
+
+
+def own_supply(corner, limits=function.ROOT / "signoff/redac.limits.toml"):
+    """The corner's own supply from the specification, or None for a corner that it does not name."""
+    for entry in tomllib.loads(Path(limits).read_text()).get("corner", []):
+        if entry.get("name") == corner:
+            return float(entry["vdd"])
+    return None
 
 
 def main():
     header, netlist, folder = ngspice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    corner_vdd = own_supply(os.environ.get("SIGNOFF_CORNER", ""))
     rng = np.random.default_rng(SEED)
     bench = Bench(header, netlist, folder)
     print("noise figures are estimates from .noise: ngspice has no periodic noise analysis")
 
     parameters = measure_parameters(bench, vdd, temperature, rng)
-    fitted = fit_trims(bench, vdd)
-    parameters = fit_time_constants(parameters, fitted)
     first = search(parameters, rng, noisy=False)
-    print(f"first search on the fitted bank: trim {first}")
-    around = local_trims(first)
-    local = (around, fit_trims(bench, vdd, around, "local_trims"))
+    print(f"first search on the small-signal bank: trim {first}")
 
-    # every code bit's own weight, and the chain, at that trim
-    codes = (0,) + BIT_CODES + (511, 513) + CHAIN_FIT_CODES
-    single = trimmed_codes(bench, "bits", first, vdd, codes)
-    # the release kick is the same for both codes, so T_del comes from their difference
-    before, after = single["before"], single["after"]
-    gain = (after[1023] - after[512]) / (before[1023] - before[512])
-    if not 0 < gain < 1:
-        raise ngspice.SimulationError(f"the node does not fall during T_del (gain {gain:.4f})")
-    parameters.tdel = float(-parameters.tau(first) * np.log(gain))
-    parameters.chain, parameters.chain_span = fit_chain(list(single["node"].values()),
-                                                         list(single["held"].values()), vdd)
-    # At one trim the bits' errors and the time constant trade against each other, so the time constants are
-    # fitted with the release offset alone and each bit's error is what is left at that trim. The single bits
-    # do not add up to V(511), so the time constants around that trim are fitted once more with the bits'
-    # errors in place, which keeps V(511) / V(512) where the transistors have it.
-    parameters.offset, _ = fit_bits(single["node"], (0,) + codes, first, parameters)
-    parameters = fit_time_constants(parameters, fitted, local)
-    parameters.offset, parameters.bit_error = fit_bits(single["node"], (0,) + codes, first, parameters)
-    trims, levels = local
-    taus = [fit_tau(low, high, trim, parameters) for trim, (low, high) in zip(trims, levels)]
-    parameters.fixed_tau, parameters.bank_tau = refit_low_bank(taus, trims, parameters.fixed_tau,
-                                                               parameters.bank_tau)
+    # the time constant, T_del and every code bit's own weight at that trim
+    fitted = trimmed_codes(bench, "bits", first, vdd, FIT_CODES)
+    small_signal_tau = parameters.tau(first)
+    parameters = fit_conversions(parameters, fitted, first)
+    print(f"time constant at trim {first}: {parameters.tau(first) * 1e9:.4f} ns from the conversions, "
+          f"{small_signal_tau * 1e9:.4f} ns from small-signal R and C")
+
+    # the chain on its own deck
+    levels = chain_levels(vdd)
+    found = bench.run(chain_deck(vdd, levels, first), "chain",
+                      [f"{key}{index}" for key in ("node", "held") for index in range(len(levels))])
+    parameters.chain = chain_table([found[f"node{index}"] for index in range(len(levels))],
+                                   [found[f"held{index}"] for index in range(len(levels))])
 
     trim = search(parameters, rng)
-    check_codes = (511, 512, 513) + CHAIN_CODES_MODEL
-    check = trimmed_codes(bench, "check", trim, vdd, check_codes)
-    transistor_step = held_step(check["held"])
-    model_node = sequence((0,) + check_codes, trim, parameters, codes_only=True)[1:]
-    model_step = held_step(dict(zip(check_codes, held(model_node, parameters))))
-    transistor_node_step = (check["node"][512] - check["node"][511]) / (vdd / 1024)
-    print(f"node step at trim {trim}: model {(model_node[1] - model_node[0]) / (vdd / 1024):.4f} LSB, "
-          f"transistors {transistor_node_step:.4f} LSB")
+    model_node = sequence(CHECK_CODES, trim, parameters, codes_only=True)
+    model_step = held_step(dict(zip(CHECK_CODES[1:-1], held(model_node[1:-1], parameters))))
+    print(f"node step at trim {trim}: model {(model_node[2] - model_node[1]) / (vdd / 1024):.4f} LSB")
+    if corner_vdd is None or abs(vdd - corner_vdd) < 1e-6:
+        check = trimmed_codes(bench, "check", trim, vdd, CHECK_CODES)
+        transistor_step = held_step(dict(zip(CHECK_CODES[1:-1], check["held"][1:])))
+        print(f"node step at trim {trim}: transistors {(check['node'][2] - check['node'][1]) / (vdd / 1024):.4f} LSB")
+    else:
+        transistor_step = None
+        print(f"the model is checked against the transistors at the corner's own supply, {corner_vdd} V")
 
-    for trial, (low, high) in list(zip(FIT_TRIMS, fitted)) + list(zip(*local)):
-        print(f"fit trim {trial:4d}: V(511) {low:.6f} V, V(512) {high:.6f} V")
+    for code, level in zip(FIT_CODES, fitted["node"]):
+        print(f"fit frame at trim {first}, code {code:4d}: {level:.6f} V")
+    for level, output in zip(*parameters.chain):
+        print(f"chain: node {level:.6f} V, held {output:.6f} V")
     print("bank time constants, ns: " + " ".join(f"{value * 1e9:.3f}" for value in parameters.bank_tau))
     print("code bit errors, LSB: " + " ".join(f"{value / (vdd / 1024):+.3f}" for value in parameters.bit_error))
     print(f"fixed_tau_ns = {parameters.fixed_tau * 1e9:.4f}")
@@ -662,8 +746,9 @@ def main():
     print(f"sink_na = {parameters.sink_amps * 1e9:.3f}")
     print(f"model_trim_code = {trim}")
     print(f"model_step_lsb = {model_step:.4f}")
-    print(f"transistor_step_lsb = {transistor_step:.4f}")
-    print(f"step_error_lsb = {abs(model_step - transistor_step):.4f}")
+    if transistor_step is not None:
+        print(f"transistor_step_lsb = {transistor_step:.4f}")
+        print(f"step_error_lsb = {abs(model_step - transistor_step):.4f}")
     print(f"wrong_sign_rate = {wrong_sign_rate(trim, parameters, rng):.4f}")
     if abs(vdd - SINE_VDD) < 1e-6:
         for name, value in sine_figures(trim, parameters, rng, record=folder).items():

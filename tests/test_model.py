@@ -10,7 +10,7 @@ TAU = frames.PERIOD / np.log(2)
 def ideal(**changes):
     values = dict(vdd=VDD, fixed_tau=TAU, bank_tau=np.zeros(12), node_volts=np.array([0.0, VDD]),
                   node_farads=np.array([5e-12, 5e-12]), reference_trim=0, leak_amps=np.zeros(2),
-                  sink_amps=10e-9, trip_volts=0.74, tdel=0.0, chain=np.array([1.0, 0.0]))
+                  sink_amps=10e-9, trip_volts=0.74, tdel=0.0)
     values.update(changes)
     return model.Parameters(**values)
 
@@ -100,53 +100,9 @@ def test_wrong_sign_rate_follows_the_noise():
     assert 0.3 < loud < 0.6
 
 
-def test_fit_tau_recovers_a_known_time_constant():
-    truth = ideal(fixed_tau=TAU * 1.013)
-    low, high = model.sequence([511, 512], 0, truth, codes_only=True)
-    assert model.fit_tau(low, high, 0, ideal()) == pytest.approx(TAU * 1.013, rel=1e-6)
-
-
 def test_an_offset_leaves_inl_alone():
     figures = model.sine_figures(0, ideal(offset=-2e-3), np.random.default_rng(1))
     assert figures["inl_lsb"] < 1e-3
-
-
-def test_fit_bank_recovers_known_weights():
-    parameters = with_bank()
-    taus = [parameters.tau(trim) for trim in model.FIT_TRIMS]
-    fixed, bank = model.fit_bank(taus)
-    assert fixed == pytest.approx(parameters.fixed_tau)
-    assert np.allclose(bank, parameters.bank_tau)
-
-
-def test_refit_low_bank_recovers_low_bits_and_keeps_the_rest():
-    truth = with_bank()
-    trims = model.local_trims(1591)
-    assert trims[:3] == (1591, 1590, 1589)
-    taus = [truth.tau(trim) for trim in trims]
-    guess = truth.bank_tau.copy()
-    guess[:model.LOCAL_BITS] *= 2.0
-    fixed, bank = model.refit_low_bank(taus, trims, truth.fixed_tau * 0.9, guess)
-    assert fixed == pytest.approx(truth.fixed_tau, rel=1e-9)
-    assert np.allclose(bank, truth.bank_tau, rtol=1e-6)
-    assert np.all(guess[:model.LOCAL_BITS] == 2.0 * truth.bank_tau[:model.LOCAL_BITS])
-
-
-def test_refit_low_bank_refuses_trims_that_miss_a_bit():
-    trims = model.local_trims(1591)[:-1] + (1591,)
-    with pytest.raises(ValueError):
-        model.refit_low_bank(np.ones(len(trims)), trims, 1.0, np.ones(12))
-
-
-def test_fit_bits_recovers_a_bit_error():
-    errors = np.zeros(10)
-    errors[9], errors[3] = 2e-3, -0.5e-3
-    codes = (0,) + model.BIT_CODES
-    truth = ideal(bit_error=errors, offset=-1.5e-3)
-    measured = dict(zip(codes, model.sequence(codes, 0, truth, codes_only=True)))
-    offset, found = model.fit_bits(measured, codes, 0, ideal())
-    assert offset == pytest.approx(-1.5e-3, abs=1e-6)
-    assert np.allclose(found, errors, atol=1e-6)
 
 
 def test_crossing_jitter_scales_with_the_noise():
@@ -160,15 +116,115 @@ def test_crossing_jitter_scales_with_the_noise():
     assert large / small == pytest.approx(2.0, rel=0.2)
 
 
-def test_chain_fit_recovers_gain_and_offset():
-    node = np.linspace(0.1, 1.5, 12)
-    coefficients, _ = model.fit_chain(node, 0.98 * node - 0.01, VDD)
-    assert np.allclose(coefficients[-2:], [0.98, -0.01])
+def test_fit_scale_recovers_a_known_time_constant():
+    truth = with_bank()
+    truth = model.scaled(truth, 1.013)
+    measured = model.sequence(model.FIT_CODES, 1591, truth, codes_only=True)
+    assert model.fit_scale(measured, model.FIT_CODES, 1591, with_bank()) == pytest.approx(1.013, rel=1e-6)
+    slower = model.sequence(model.FIT_CODES, 1591, model.scaled(with_bank(), 0.97), codes_only=True)
+    assert model.fit_scale(slower, model.FIT_CODES, 1591, with_bank()) == pytest.approx(0.97, rel=1e-6)
 
 
-def test_chain_fit_needs_enough_levels():
+def test_fit_scale_refuses_garbled_levels():
+    levels = model.sequence(model.FIT_CODES, 0, ideal(), codes_only=True)
     with pytest.raises(ValueError):
-        model.fit_chain([0.5, 0.6], [0.5, 0.6], VDD)
+        model.fit_scale(levels[:-1], model.FIT_CODES, 0, ideal())
+    codes = [code if code != 511 else 510 for code in model.FIT_CODES]
+    with pytest.raises(ValueError):
+        model.fit_scale(levels, codes, 0, ideal())
+    garbled = levels.copy()
+    garbled[2] = np.nan
+    with pytest.raises(ValueError):
+        model.fit_scale(garbled, model.FIT_CODES, 0, ideal())
+
+
+def test_bank_from_capacitance_recovers_known_weights():
+    bits = 3e-12 + 1e-15 * 1.9 ** np.arange(12)
+    fixed, bank = model.bank_from_capacitance(180e3, 3e-12, bits)
+    assert fixed == pytest.approx(540e-9)
+    assert bank[0] == pytest.approx(180e-12)
+    assert bank[11] == pytest.approx(180e-12 * 1.9 ** 11)
+
+
+def test_bank_from_capacitance_refuses_garbled_input():
+    bits = 3e-12 + 1e-15 * 1.9 ** np.arange(12)
+    with pytest.raises(ValueError):
+        model.bank_from_capacitance(180e3, 3e-12, bits[:-1])
+    shrinking = bits.copy()
+    shrinking[4] = 2.9e-12
+    with pytest.raises(ValueError):
+        model.bank_from_capacitance(180e3, 3e-12, shrinking)
+    with pytest.raises(ValueError):
+        model.bank_from_capacitance(-180e3, 3e-12, bits)
+
+
+def test_fit_bits_recovers_a_bit_error():
+    errors = np.zeros(10)
+    errors[9], errors[3] = 2e-3, -0.5e-3
+    truth = ideal(bit_error=errors, offset=-1.5e-3)
+    measured = model.sequence(model.FIT_CODES, 0, truth, codes_only=True)
+    offset, found = model.fit_bits(measured, model.FIT_CODES, 0, ideal())
+    assert offset == pytest.approx(-1.5e-3, abs=1e-6)
+    assert np.allclose(found, errors, atol=1e-6)
+
+
+def test_fit_bits_needs_every_bit():
+    codes = [code for code in model.FIT_CODES if code != 64]
+    with pytest.raises(ValueError):
+        model.fit_bits(np.ones(len(codes)), codes, 0, ideal())
+
+
+def test_release_delay_from_the_fall():
+    parameters = ideal()
+    tdel = 40e-9
+    gain = np.exp(-tdel / parameters.tau(0))
+    before = np.zeros(len(model.FIT_CODES))
+    before[model.FIT_CODES.index(512)], before[model.FIT_CODES.index(1023)] = 0.81, 1.62
+    after = 0.01 + before * gain
+    delay = model.release_delay({"before": before, "after": after}, 0, parameters)
+    assert delay == pytest.approx(tdel, rel=1e-9)
+    with pytest.raises(ngspice.SimulationError):
+        model.release_delay({"before": before, "after": 0.01 + before * 1.1}, 0, parameters)
+
+
+def test_chain_table_holds_the_transfer():
+    node = np.linspace(0.2, 1.32, 11)
+    table = model.chain_table(node[::-1], (0.98 * node - 0.01)[::-1])
+    assert np.all(np.diff(table[0]) > 0)
+    parameters = ideal(chain=table)
+    assert model.held(0.5, parameters) == pytest.approx(0.98 * 0.5 - 0.01)
+    # straight beyond both ends
+    assert model.held(0.05, parameters) == pytest.approx(0.98 * 0.05 - 0.01)
+    assert model.held(1.5, parameters) == pytest.approx(0.98 * 1.5 - 0.01)
+
+
+def test_chain_that_cuts_off_shows_in_the_inl():
+    node = np.linspace(0.2, 1.32, 21)
+    output = np.maximum(node, 0.35)
+    parameters = ideal(chain=model.chain_table(node, output))
+    assert model.sine_figures(0, parameters, np.random.default_rng(1))["inl_lsb"] > 10
+
+
+def test_chain_table_refuses_garbled_levels():
+    with pytest.raises(ValueError):
+        model.chain_table([0.5, 0.6], [0.5, 0.6])
+    with pytest.raises(ValueError):
+        model.chain_table([0.2, 0.4, 0.4, 0.6, 0.8], [0.2, 0.4, 0.4, 0.6, 0.8])
+    with pytest.raises(ValueError):
+        model.chain_table([0.2, 0.4, 0.5, 0.6, 0.8], [0.2, 0.4, np.nan, 0.6, 0.8])
+
+
+def test_chain_deck_reads_every_level():
+    levels = model.chain_levels(VDD)
+    assert levels[0] == pytest.approx(0.2) and levels[-1] == pytest.approx(VDD - 0.3)
+    deck = model.chain_deck(VDD, levels, 0)
+    assert deck.count(".meas tran node") == len(levels) and deck.count(".meas tran held") == len(levels)
+
+
+def test_own_supply_of_a_corner():
+    assert model.own_supply("tt") == pytest.approx(1.8)
+    assert model.own_supply("ss_cold") == pytest.approx(1.62)
+    assert model.own_supply("nowhere") is None
 
 
 def test_falling_levels_fail():
