@@ -63,10 +63,26 @@ def digital(name, node, source, supply="VDDA", cell="sky130_fd_sc_hd__buf_2"):
             f"X{name} {name}_in 0 0 {supply} {supply} {node} {cell}"]
 
 
-def analog_deck(codes, trim, vdd):
-    """Conversions of the given codes on every analog block, controls from bench sources through kit cells."""
+def search_analog():
+    """redac_analog less the blocks that do not load the node: the second follower, whose place on vout an ideal
+    follower of hold takes, so the switch's middle-node drive still sees vout in hold."""
+    text = (ROOT / "cells/redac_top.spice").read_text()
+    match = re.search(r"(?ims)^\.subckt\s+redac_analog\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise ngspice.SimulationError("cells/redac_top.spice defines no redac_analog")
+    lines = match[0].replace("redac_analog", "redac_search").splitlines()
+    second = [line for line in lines if re.match(r"(?i)x\S*\s.*\sredac_follower\s+rated_load=1\b", line)]
+    if len(second) != 1:
+        raise ngspice.SimulationError("redac_analog has no single follower with the rated load")
+    lines[lines.index(second[0])] = "* the second follower's place\nEsecond vout VSS hold VSS 1"
+    return "\n".join(lines)
+
+
+def search_deck(codes, trim, vdd, step=STEP):
+    """Conversions of the given codes on the blocks that load the node, controls from bench sources through kit
+    cells."""
     bit, rel, samp = frames.levels(codes)
-    lines = [hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}"]
+    lines = [hierarchy("redac_core"), search_analog(), f"Vdda VDDA 0 {vdd}"]
     lines += digital("bit", "bit", frames.pwl(bit, vdd))
     lines += digital("rel", "rel", frames.pwl(rel, vdd))
     lines += digital("samp", "samp", frames.pwl(samp, vdd))
@@ -75,13 +91,12 @@ def analog_deck(codes, trim, vdd):
     for k in range(TRIM_BITS):
         lines += digital(f"t{k}", f"t{k}", f"{vdd if trim >> k & 1 else 0}", cell="sky130_fd_sc_hd__buf_1")
     lines.append("Xanalog VDDA 0 bit rel samp sink_en comp_pwr " + " ".join(f"t{k}" for k in range(TRIM_BITS))
-                 + " comp_q node hold vout redac_analog")
-    lines.append("* rated output load")
-    lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
-    for frame, code in enumerate(codes):
+                 + " comp_q node hold vout redac_search")
+    for frame in range(len(codes)):
         lines.append(f".meas tran node{frame} find v(node) at={frames.sample_time(frame):.6e}")
-    lines.append(f".tran 10n {len(codes) * frames.frame_length():.6e} 0 {STEP}")
-    lines.append(".control\nset num_threads=1\nrun\n.endc")
+    lines.append(f".tran 10n {len(codes) * frames.frame_length():.6e} 0 {step}")
+    # No run in the control section: with .meas lines, batch mode would run the transient a second time.
+    lines.append(".control\nset num_threads=1\nsave v(node)\n.endc")
     return "\n".join(lines)
 
 
@@ -91,7 +106,7 @@ def second_difference(trim, vdd, simulate):
     A code-0 frame goes first, as after every trim change in the logic. The first frame after the
     operating point reads 1.6 mV low at tt, so no figure is taken from it."""
     codes = (0,) + SEARCH_CODES
-    found = simulate(analog_deck(codes, trim, vdd), f"search_{trim:04d}",
+    found = simulate(search_deck(codes, trim, vdd), f"search_{trim:04d}",
                      [f"node{frame}" for frame in range(1, len(codes))])
     levels = [found[f"node{frame}"] for frame in range(1, len(codes))]
     return fit.second_difference(*levels), levels
@@ -145,19 +160,23 @@ def top_deck(trim, vdd, codes):
     lines = [hierarchy("redac_core", "redac_top"),
              cosim_logic(),
              f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}"]
-    lines += digital("clk", "clk_bit", f"pulse(0 {vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
-                     supply="VDDD")
-    lines += digital("cal", "clk_cal", "0", supply="VDDD")
-    lines += digital("rst", "rst_n", frames.pwl([(3 * period, 1)], vdd), supply="VDDD")
-    lines += digital("start", "cal_start", "0", supply="VDDD")
-    lines += digital("load", "trim_load", frames.pwl([(5 * period, 1), (7 * period, 0)], vdd), supply="VDDD")
+
+    # logic inputs
+    # Sources drive the logic's input bridges directly. A kit buffer there changed no held level by more
+    # than a microvolt, but its sharp edges took most of the run's time points.
+    lines.append(f"Vclk clk_bit 0 pulse(0 {vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})")
+    lines.append("Vcal clk_cal 0 0")
+    lines.append(f"Vrst rst_n 0 {frames.pwl([(3 * period, 1)], vdd)}")
+    lines.append("Vstart cal_start 0 0")
+    lines.append(f"Vload trim_load 0 {frames.pwl([(5 * period, 1), (7 * period, 0)], vdd)}")
     for k in range(TRIM_BITS):
-        lines += digital(f"trim{k}", f"trim_in{k}", f"{vdd if trim >> k & 1 else 0}", supply="VDDD",
-                         cell="sky130_fd_sc_hd__buf_1")
+        lines.append(f"Vtrim{k} trim_in{k} 0 {vdd if trim >> k & 1 else 0}")
     schedule = [(0, codes[0])] + [(first + (index + 0.5) * frame, code) for index, code in enumerate(codes)]
+    bits = [(time, frames.bits_of(code)) for time, code in schedule]
     for k in range(frames.BITS):
-        steps = [(time, code >> k & 1) for time, code in schedule]
-        lines += digital(f"code{k}", f"code{k}", frames.pwl(steps, vdd), supply="VDDD", cell="sky130_fd_sc_hd__buf_1")
+        steps = [(time, levels[k]) for time, levels in bits]
+        lines.append(f"Vcode{k} code{k} 0 {frames.pwl(steps, vdd)}")
+
     ports = (["VDDA", "VDDD", "0", "clk_bit", "clk_cal", "rst_n"] + [f"code{k}" for k in range(10)]
              + ["cal_start", "trim_load"] + [f"trim_in{k}" for k in range(12)] + ["cal_busy", "cal_done", "cal_fail"]
              + [f"trim_out{k}" for k in range(12)] + ["valid", "vout"])
