@@ -18,6 +18,9 @@ MID_CODES = (511, 512)
 SUCCESSORS = (0, 1023)
 SOURCE_OHMS = 1000
 STEP = "10n"
+# The whole circuit and the node levels that its figures use run at a finer step: at 10n a mid-code
+# level held before a 1023 came out 0.19 mV high, and 5n agrees with 2.5n to 4 uV.
+FINE_STEP = "5n"
 # The logic starts its first frame on the third clk_bit rise after rst_n, and that frame is the
 # code-0 frame of the trim load.
 FIRST_FRAME = 5.5
@@ -100,13 +103,13 @@ def search_deck(codes, trim, vdd, step=STEP):
     return "\n".join(lines)
 
 
-def second_difference(trim, vdd, simulate):
+def second_difference(trim, vdd, simulate, step=STEP, name="search"):
     """V(511) - 2 V(512) + V(513) on the node, in volts, at one trim code.
 
     A code-0 frame goes first, as after every trim change in the logic. The first frame after the
     operating point reads 1.6 mV low at tt, so no figure is taken from it."""
     codes = (0,) + SEARCH_CODES
-    found = simulate(search_deck(codes, trim, vdd), f"search_{trim:04d}",
+    found = simulate(search_deck(codes, trim, vdd, step), f"{name}_{trim:04d}",
                      [f"node{frame}" for frame in range(1, len(codes))])
     levels = [found[f"node{frame}"] for frame in range(1, len(codes))]
     return fit.second_difference(*levels), levels
@@ -183,7 +186,7 @@ def top_deck(trim, vdd, codes):
     lines.append("Xtop " + " ".join(ports) + " redac_top")
     lines.append("* rated output load")
     lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
-    lines.append(f".tran 10n {end:.6e} 0 {STEP}")
+    lines.append(f".tran 10n {end:.6e} 0 {FINE_STEP}")
     wanted = "v(valid) v(vout) v(xtop.bit) v(xtop.samp) " + " ".join(f"v(trim_out{k})" for k in range(12))
     lines.append(f".control\nset num_threads=1\nsave {wanted}\nrun\nwrdata top.txt {wanted}\n.endc")
     return "\n".join(lines)
@@ -271,19 +274,13 @@ def main():
         return ngspice.values(ngspice.run(body + "\n" + kit_cells(netlist, body), folder, name, header, netlist),
                               wanted)
 
-    node = {}
-
-    def measure(code):
-        value, node[code] = second_difference(code, vdd, simulate)
-        return value
-
-    trim, history = search(measure)
+    trim, history = search(lambda code: second_difference(code, vdd, simulate)[0])
     for trial, value in history:
         print(f"search trim {trial:4d}: second difference {value * 1e3:+.4f} mV")
     print(f"trim_code = {trim}")
-    if trim not in node:
-        measure(trim)
-    print(f"node at trim {trim}: " + ", ".join(f"V({code}) = {level:.6f} V" for code, level in zip(SEARCH_CODES, node[trim])))
+    value, node = second_difference(trim, vdd, simulate, FINE_STEP, "node")
+    print(f"node at trim {trim}: " + ", ".join(f"V({code}) = {level:.6f} V" for code, level in zip(SEARCH_CODES, node))
+          + f", second difference {value * 1e3:+.4f} mV")
 
     body = without_defined(top_deck(trim, vdd, top_codes()), netlist)
     ngspice.run(body + "\n" + kit_cells(netlist, body), folder, "top", header, netlist)
@@ -291,7 +288,7 @@ def main():
     held = read_frames(table, vdd)
     for code, used, predecessor, successor, level in held:
         print(f"held code {code:4d} trim {used:4d} after {predecessor} before {successor}: {level:.6f} V")
-    for name, value in figures(held, trim, vdd, node[trim]).items():
+    for name, value in figures(held, trim, vdd, node).items():
         print(f"{name} = {value:.6g}")
 
 

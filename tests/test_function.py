@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from redac import frames, function
+from redac import frames, function, ngspice
 from redac.ngspice import SimulationError
 
 VDD = 1.8
@@ -276,3 +276,33 @@ def test_top_deck_logic_inputs_have_no_bench_buffers():
 def test_top_deck_bad_code_fails():
     with pytest.raises(ValueError):
         function.top_deck(1234, VDD, (0, -1))
+
+
+def test_second_difference_known_answer_and_step():
+    decks = []
+
+    def simulate(body, name, wanted):
+        decks.append((name, body))
+        log = "node0 = -0.0017\nnode1 = 0.8628\nnode2 = 0.8647\nnode3 = 0.8663\n"
+        return ngspice.values(log, wanted)
+
+    value, levels = function.second_difference(1595, VDD, simulate, "5n", "node")
+    assert value == pytest.approx(0.8628 - 2 * 0.8647 + 0.8663, abs=1e-12)
+    assert value == pytest.approx(-0.3e-3, abs=1e-9)
+    assert levels == [0.8628, 0.8647, 0.8663]
+    assert decks[0][0] == "node_1595" and " 0 5n\n" in decks[0][1]
+    assert function.second_difference(1595, VDD, simulate)[0] == pytest.approx(value)
+    assert decks[1][0] == "search_1595" and f" 0 {function.STEP}\n" in decks[1][1]
+
+
+def test_second_difference_missing_level_fails():
+    def simulate(body, name, wanted):
+        return ngspice.values("node0 = 0\nnode1 = 0.86\nnode3 = 0.87\n", wanted)
+
+    with pytest.raises(SimulationError):
+        function.second_difference(1595, VDD, simulate)
+
+
+def test_top_deck_runs_at_the_fine_step():
+    deck = function.top_deck(1234, VDD, (0, 613))
+    assert [line for line in deck.splitlines() if line.startswith(".tran")][0].endswith(f" 0 {function.FINE_STEP}")
