@@ -1,4 +1,4 @@
-"""Function bench: trim search on the analog blocks, then the whole circuit with its logic at the chosen trim."""
+"""Function bench: trim search on the blocks that load the RC node, then the whole circuit at the chosen trim."""
 
 import os
 import re
@@ -98,7 +98,7 @@ def search_deck(codes, trim, vdd, step=STEP):
     for frame in range(len(codes)):
         lines.append(f".meas tran node{frame} find v(node) at={frames.sample_time(frame):.6e}")
     lines.append(f".tran 10n {len(codes) * frames.frame_length():.6e} 0 {step}")
-    # No run in the control section: with .meas lines, batch mode would run the transient a second time.
+    # No run in the control section: batch mode runs the transient itself, and a run here as well ran it twice.
     lines.append(".control\nset num_threads=1\nsave v(node)\n.endc")
     return "\n".join(lines)
 
