@@ -1,4 +1,4 @@
-"""Function bench: trim search on the blocks that load the RC node, then the whole circuit at the chosen trim."""
+"""Function bench: trim search on the analog blocks, then the whole circuit with its logic at the chosen trim."""
 
 import os
 import re
@@ -66,26 +66,13 @@ def digital(name, node, source, supply="VDDA", cell="sky130_fd_sc_hd__buf_2"):
             f"X{name} {name}_in 0 0 {supply} {supply} {node} {cell}"]
 
 
-def search_analog():
-    """redac_analog less the blocks that do not load the node: the second follower, whose place on vout an ideal
-    follower of hold takes, so the switch's middle-node drive still sees vout in hold."""
-    text = (ROOT / "cells/redac_top.spice").read_text()
-    match = re.search(r"(?ims)^\.subckt\s+redac_analog\s.*?^\.ends\b[^\n]*", text)
-    if not match:
-        raise ngspice.SimulationError("cells/redac_top.spice defines no redac_analog")
-    lines = match[0].replace("redac_analog", "redac_search").splitlines()
-    second = [line for line in lines if re.match(r"(?i)x\S*\s.*\sredac_follower\s+rated_load=1\b", line)]
-    if len(second) != 1:
-        raise ngspice.SimulationError("redac_analog has no single follower with the rated load")
-    lines[lines.index(second[0])] = "* the second follower's place\nEsecond vout VSS hold VSS 1"
-    return "\n".join(lines)
-
-
 def search_deck(codes, trim, vdd, step=STEP):
-    """Conversions of the given codes on the blocks that load the node, controls from bench sources through kit
-    cells."""
+    """Conversions of the given codes on every analog block, controls from bench sources through kit cells.
+
+    The second follower and the rated load do not load the node, but without them the switch's middle-node
+    drive would need an ideal stand-in on vout, and dropping them saved under 5% of the run."""
     bit, rel, samp = frames.levels(codes)
-    lines = [hierarchy("redac_core"), search_analog(), f"Vdda VDDA 0 {vdd}"]
+    lines = [hierarchy("redac_core", "redac_top"), f"Vdda VDDA 0 {vdd}"]
     lines += digital("bit", "bit", frames.pwl(bit, vdd))
     lines += digital("rel", "rel", frames.pwl(rel, vdd))
     lines += digital("samp", "samp", frames.pwl(samp, vdd))
@@ -94,7 +81,9 @@ def search_deck(codes, trim, vdd, step=STEP):
     for k in range(TRIM_BITS):
         lines += digital(f"t{k}", f"t{k}", f"{vdd if trim >> k & 1 else 0}", cell="sky130_fd_sc_hd__buf_1")
     lines.append("Xanalog VDDA 0 bit rel samp sink_en comp_pwr " + " ".join(f"t{k}" for k in range(TRIM_BITS))
-                 + " comp_q node hold vout redac_search")
+                 + " comp_q node hold vout redac_analog")
+    lines.append("* rated output load")
+    lines.append("XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
     for frame in range(len(codes)):
         lines.append(f".meas tran node{frame} find v(node) at={frames.sample_time(frame):.6e}")
     lines.append(f".tran 10n {len(codes) * frames.frame_length():.6e} 0 {step}")
@@ -165,9 +154,11 @@ def top_deck(trim, vdd, codes):
              f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}"]
 
     # logic inputs
-    # Sources drive the logic's input bridges directly. A kit buffer there changed no held level by more
-    # than a microvolt, but its sharp edges took most of the run's time points.
-    lines.append(f"Vclk clk_bit 0 pulse(0 {vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})")
+    # The clock comes through a kit buffer, because a bridge fed straight from a 0.5 ns source edge fires at
+    # whichever time point passes its threshold, and one late release in a frame moved a held level 0.15 mV.
+    # The slower inputs drive their bridges straight from sources: their buffers took most of the time points.
+    lines += digital("clk", "clk_bit", f"pulse(0 {vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
+                     supply="VDDD")
     lines.append("Vcal clk_cal 0 0")
     lines.append(f"Vrst rst_n 0 {frames.pwl([(3 * period, 1)], vdd)}")
     lines.append("Vstart cal_start 0 0")

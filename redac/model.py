@@ -421,7 +421,8 @@ def conversion_deck(codes, trims, vdd):
         if frame + 1 < len(codes):
             lines.append(f".meas tran held{frame} find v(vout) at={start + length + 12.5 * period:.6e}")
     lines.append(f".tran 10n {len(codes) * length:.6e} 0 {function.STEP}")
-    lines.append(".control\nset num_threads=1\nrun\n.endc")
+    # batch mode runs the transient itself; a run in the control section would run it a second time
+    lines.append(".control\nset num_threads=1\n.endc")
     return "\n".join(lines)
 
 
@@ -498,7 +499,8 @@ def chain_deck(vdd, levels, trim):
         lines.append(f".meas tran held{index} find v(vout) at={(frame + 1) * length + 12.5 * period:.6e}")
     end = (len(steps) - 1) * length + 12.6 * period
     lines.append(f".tran 10n {end:.6e} 0 {CHAIN_STEP}")
-    lines.append(".control\nset num_threads=1\nrun\n.endc")
+    # batch mode runs the transient itself; a run in the control section would run it a second time
+    lines.append(".control\nset num_threads=1\n.endc")
     return "\n".join(lines)
 
 

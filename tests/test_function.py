@@ -205,32 +205,10 @@ def test_without_defined_missing_netlist_fails(tmp_path):
         function.without_defined("V1 a 0 1", tmp_path / "none.spice")
 
 
-def test_search_analog_drops_only_the_second_follower():
-    text = function.search_analog()
-    assert text.splitlines()[0].startswith(".subckt redac_search ")
-    for name in ("Xcore", "Xfirst", "Xsink", "Xcomparator", "Xbias", "Cwire_node", "Cwire_buf", "Cwire_hold"):
-        assert f"\n{name} " in text
-    assert "rated_load=1" not in text and "Xsecond" not in text
-    assert "\nEsecond vout VSS hold VSS 1" in text
-
-
-def test_search_analog_without_the_second_follower_fails(monkeypatch, tmp_path):
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    text = (function.ROOT / "cells/redac_top.spice").read_text()
-    (cells / "redac_top.spice").write_text(text.replace("rated_load=1", ""))
-    monkeypatch.setattr(function, "ROOT", tmp_path)
-    with pytest.raises(SimulationError):
-        function.search_analog()
-    (cells / "redac_top.spice").write_text(text.replace("redac_analog", "redac_other"))
-    with pytest.raises(SimulationError):
-        function.search_analog()
-
-
 def test_search_deck_reads_each_frame_late_in_its_hold():
     deck = function.search_deck((0, 511, 512, 513), 1595, VDD, "20n")
-    assert "redac_analog" not in deck and " redac_search" in deck
-    assert "sky130_fd_pr__cap_mim_m3_1 w=49.85" not in deck
+    assert " redac_analog" in deck and "Esecond" not in deck
+    assert "XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85" in deck
     assert ".tran 10n 4.000000e-05 0 20n" in deck
     for frame in range(4):
         assert f".meas tran node{frame} find v(node) at={frames.sample_time(frame):.6e}" in deck
@@ -267,9 +245,10 @@ def test_top_deck_sets_each_code_before_its_frame():
     assert pwl_level(sources["Vload"], 8 * frames.PERIOD) == pytest.approx(0)
 
 
-def test_top_deck_logic_inputs_have_no_bench_buffers():
+def test_top_deck_buffers_only_the_clock():
     deck = function.top_deck(1234, VDD, (0, 613))
-    assert not [line for line in deck.splitlines() if line.startswith("X") and " VDDD VDDD " in line]
+    buffered = [line for line in deck.splitlines() if line.startswith("X") and " VDDD VDDD " in line]
+    assert buffered == ["Xclk clk_in 0 0 VDDD VDDD clk_bit sky130_fd_sc_hd__buf_2"]
     assert "Xtop " in deck and "XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85" in deck
 
 
