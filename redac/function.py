@@ -140,6 +140,27 @@ def top_codes():
     return tuple(codes[:-1])
 
 
+def clock_source(name, end, vdd, period=frames.PERIOD, edge=frames.EDGE, margin=1e-3):
+    """clk_bit as a PWL source whose every edge has a corner just past the bridges' threshold (half the supply).
+
+    A bridge fires at the first time point past its threshold. On a plain pulse edge that point moves with
+    the step, and one release that came 0.14 ns late moved a held level 0.15 mV; a corner there is always a
+    time point."""
+    if not end > period:
+        raise ValueError(f"a clock to {end!r} s holds no period")
+    points, count = [(0.0, 0.0)], 1
+    while count * period / 2 < end:
+        time, rising = count * period / 2, count % 2 == 1
+        low, high = (0.0, vdd) if rising else (vdd, 0.0)
+        middle = vdd / 2 + (margin if rising else -margin)
+        points += [(time, low), (time + edge / 2, middle), (time + edge, high)]
+        count += 1
+    lines = [f"{name} pwl("]
+    for start in range(0, len(points), 6):
+        lines.append("+ " + " ".join(f"{at:.6e} {level:.4f}" for at, level in points[start:start + 6]))
+    return "\n".join(lines) + ")"
+
+
 def top_deck(trim, vdd, codes):
     """The whole circuit with its logic (d_cosim view): reset, trim_load of the chosen trim, then the codes.
 
@@ -154,11 +175,8 @@ def top_deck(trim, vdd, codes):
              f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}"]
 
     # logic inputs
-    # The clock comes through a kit buffer, because a bridge fed straight from a 0.5 ns source edge fires at
-    # whichever time point passes its threshold, and one late release in a frame moved a held level 0.15 mV.
-    # The slower inputs drive their bridges straight from sources: their buffers took most of the time points.
-    lines += digital("clk", "clk_bit", f"pulse(0 {vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
-                     supply="VDDD")
+    # Sources drive the logic's input bridges directly: kit buffers there took most of the run's time points.
+    lines.append(clock_source("Vclk clk_bit 0", end + period, vdd))
     lines.append("Vcal clk_cal 0 0")
     lines.append(f"Vrst rst_n 0 {frames.pwl([(3 * period, 1)], vdd)}")
     lines.append("Vstart cal_start 0 0")

@@ -245,11 +245,36 @@ def test_top_deck_sets_each_code_before_its_frame():
     assert pwl_level(sources["Vload"], 8 * frames.PERIOD) == pytest.approx(0)
 
 
-def test_top_deck_buffers_only_the_clock():
+def test_top_deck_logic_inputs_have_no_bench_buffers():
     deck = function.top_deck(1234, VDD, (0, 613))
-    buffered = [line for line in deck.splitlines() if line.startswith("X") and " VDDD VDDD " in line]
-    assert buffered == ["Xclk clk_in 0 0 VDDD VDDD clk_bit sky130_fd_sc_hd__buf_2"]
+    assert not [line for line in deck.splitlines() if line.startswith("X") and " VDDD VDDD " in line]
+    assert "Vclk clk_bit 0 pwl(" in deck
     assert "Xtop " in deck and "XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85" in deck
+
+
+def clock_points(text):
+    body = text.split("pwl(", 1)[1].rstrip(")")
+    numbers = [float(word) for line in body.splitlines() for word in line.removeprefix("+ ").split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_clock_edges_cross_the_threshold_at_a_corner():
+    period = frames.PERIOD
+    points = clock_points(function.clock_source("Vclk clk_bit 0", 2.75 * period, VDD))
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    # first rise at half a period, first fall a period in
+    assert points[1:4] == [(pytest.approx(period / 2), 0.0), (pytest.approx(period / 2 + 0.25e-9), pytest.approx(VDD / 2 + 1e-3)),
+                           (pytest.approx(period / 2 + 0.5e-9), VDD)]
+    assert points[4:7] == [(pytest.approx(period), VDD), (pytest.approx(period + 0.25e-9), pytest.approx(VDD / 2 - 1e-3)),
+                           (pytest.approx(period + 0.5e-9), 0.0)]
+    edges = (len(points) - 1) // 3
+    assert edges == 5
+
+
+def test_clock_without_a_period_fails():
+    with pytest.raises(ValueError):
+        function.clock_source("Vclk clk_bit 0", frames.PERIOD / 2, VDD)
 
 
 def test_top_deck_bad_code_fails():
