@@ -157,7 +157,8 @@ def clock_source(name, end, vdd, period=frames.PERIOD, edge=frames.EDGE, margin=
         count += 1
     lines = [f"{name} pwl("]
     for start in range(0, len(points), 6):
-        lines.append("+ " + " ".join(f"{at:.6e} {level:.4f}" for at, level in points[start:start + 6]))
+        # twelve digits keep each corner to the femtosecond late in a run of several hundred microseconds
+        lines.append("+ " + " ".join(f"{at:.12e} {level:.4f}" for at, level in points[start:start + 6]))
     return "\n".join(lines) + ")"
 
 

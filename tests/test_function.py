@@ -272,6 +272,12 @@ def test_clock_edges_cross_the_threshold_at_a_corner():
     assert edges == 5
 
 
+def test_clock_corners_keep_their_spacing_late_in_a_run():
+    late = clock_points(function.clock_source("Vclk clk_bit 0", 420 * frames.PERIOD, VDD))[-3:]
+    assert late[1][0] - late[0][0] == pytest.approx(0.25e-9, abs=1e-15)
+    assert late[2][0] - late[1][0] == pytest.approx(0.25e-9, abs=1e-15)
+
+
 def test_clock_without_a_period_fails():
     with pytest.raises(ValueError):
         function.clock_source("Vclk clk_bit 0", frames.PERIOD / 2, VDD)
