@@ -62,7 +62,7 @@ Known weaknesses, on the pending list unless said otherwise:
 
 | Bench | What it runs | Corners | CPU in the run above |
 |---|---|---|---|
-| function | Trim search on the analog blocks (a code-0 frame, then 511, 512 and 513 per step), then the whole circuit with its logic through d_cosim at the chosen trim, each held level read a quarter period before the switch closes again, after a code 0 and before a code 0 or 1023 | all | |
+| function | Trim search on the whole analog IP at a 10 ns step (a code-0 frame, then 511, 512 and 513 per step), then the whole circuit with its logic through d_cosim at the chosen trim at a 5 ns step, each held level read a quarter period before the switch closes again, after a code 0 and before a code 0 or 1023 | all | |
 | calsign | Bit period detuned to +0.4 and -0.4 LSB of mid-code error, then one calibration step with the sink, comparator and counting | all | |
 | chain | 16 held levels through both followers, settling and history cases | all, 10 mismatch samples at tt, and 1.62 V | |
 | held | vout over each hold at 0.2 V, 1.3 V and VDD - 0.3 V, each after 1023, 0 and 511 and before 0, 511 and 1023, through the real driver | all at 85 C, and at 1.62 and 1.98 V | |
@@ -76,7 +76,7 @@ Known weaknesses, on the pending list unless said otherwise:
 | startup | Bias reference with 1 us and 1 ms supply ramps | all | |
 | power | Three frames of conversion with the logic as kit cells at transistor level, two measured | tt | |
 | driver | T_del into the RC network and the released driver's leakage | all | |
-| model | Error-and-noise model: time constant and bank weights from conversions on the function bench's netlist, single-bit conversions at the trim, chain transfer and .noise at 1.62 V, then the search and the 0.8 kHz sine | all, at 1.62 V and at each corner's supply | |
+| model | Error-and-noise model: bank weights and the node's resistance from small-signal runs of the node with the driver holding its end of R, time-constant scale, T_del, offset and bit errors from one 14-frame conversion at the first search's trim, chain transfer from 21 forced node levels, comparator and .noise; then the search, the agreement check at the corner's own supply and the 0.8 kHz sine at 1.62 V | all, at 1.62 V and at each corner's supply | |
 | logic | RTL benches in Icarus: the sequencer and 21 whole searches around a behavioural node, and the reset test | one | |
 | flow | The stock OpenROAD flow on the logic for sky130hd, slow and fast Liberty corners | one | |
 | calibration | The whole calibration search on the transistors with the logic, make calibration only | tt, ss_cold, ff_hot | about a day each |
@@ -90,6 +90,6 @@ The CI log prints every bench run's time and the pending list. No CPU time per b
 The project needs ngspice, Magic, OpenROAD with the stock flow (ORFS in $FLOW_HOME) (with the kit's sky130A Magic setup), Icarus Verilog, Verilator, Yosys, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command; the layout plot needs a Python with the klayout module ($PYTHON_EXE). Only a run whose last line is SIGNOFF PASS is signed off.
 
 - `make sim` runs the main job: the trim search and the whole circuit at tt, printing the trim code and the held levels of the converted codes.
-- `make test` builds the logic views and the core's layout, runs the unit tests and the logic bench, then `signoff run` on each configuration in signoff/.
+- `make test` builds the logic views and the core's layout, runs the unit tests and the logic bench, then `signoff run` on each configuration in signoff/. scripts/bench_times.py starts each `signoff run`, reads its processes' CPU from /proc five times a second and prints each bench's CPU, each configuration's total and the grand total.
 
 `make layout` draws the core into build/layout/redac_core.gds and prints its size; `make layout-plot` redraws doc/layout_core.png; `make layout-report` reruns the core and function benches on the schematic and on the extracted core and rewrites doc/layout.md (about 15 minutes on 8 cores). `make calibration` runs the whole calibration search once on the transistors at tt, ss_cold and ff_hot, one corner a core, each bounded by CALIBRATION_LIMIT_MINUTES (about a day of CPU would be needed). `make datasheet` rewrites doc/datasheet.md's table and its plots from the last signoff runs. `make crossings` runs the crossings once and rewrites doc/crossings.md. Design failures and their fixes are in doc/failures.md, and the design review's findings in doc/design_review.rst.

@@ -60,3 +60,8 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Folding current under the tail.** L = 8 folding sources carrying 0.8 of the tail starved the second follower's cascode on full-range slews: chain history 0.54 to 0.73 LSB at the cold, high-RC crossings. The folding current is kept near the tail.
 - **Function bench time limit.** The longer whole-circuit run (27 frames against 14.5) passed the bench's 25-minute limit on a loaded machine; the limit is now 60 minutes.
 - **Follower loop gain, attempts.** At ff_hot, first and second follower (stability bench, schematic followers): committed design 64.5 and 58.0 dB; cascodes 4/1, 56.5 and 46.3 dB; wide cascodes with a smaller cascode-gate resistor, 69.8 and 62.6 dB; output PMOS 12/2 and 4.5/2 with an 8/2 cascode, 73.8 and 70.3 dB; folding sources at L = 8 and a 4/2 first cascode, with the faster second follower, 76.1 and 74.4 dB, and at least 74.4 dB at every corner.
+- **Model parameters from whole conversions.** The model took its bank from conversions of 511 and 512 at 13 trims and again at 7 trims around the first search's trim, about 12 CPU-minutes a variant on an idle core and 16 in CI. It now takes each bank bit's capacitance and the node's resistance from small-signal runs of the node with the driver holding its end of R, one time-constant scale, T_del, the offset and the bit errors from one 14-frame conversion at the first search's trim, and the chain's transfer from 21 node levels forced through a res_high_po source, as a piecewise-linear table in place of the cubic fit. The figures that moved (signoff sim, old bench against new, same design): model step at tt 1.182 to 1.113 LSB (model_agreement 0.071 to 0.001), at ss_cold 1.366 to 1.334 (0.001 to 0.031), at ff_hot 1.359 to 1.389 (0.002 to 0.029); model_inl at tt and 1.62 V 0.399 to 0.432 LSB and at ss_cold 0.249 to 0.272; model_sfdr at tt and 1.62 V 66.3 to 65.3 dB. The transistors' held step is the same to four digits, so the moves are the model's: the chain is now read with the node forced rather than in conversion frames, and the bank's lowest bits come from capacitance rather than from time constants fitted near the trim. The planted follower fault now shows at tt (model_inl 44.7 LSB at 1.62 V), where the cubic had smoothed the follower's cut-off away until ff_hot.
+- **Transients run twice.** The search decks and the model's conversion decks held a `run` in their control section beside the deck's `.tran` and `.meas` lines, so batch mode ran every transient twice. Each now runs once, with the same figures.
+- **A smaller search deck.** Dropping the second follower and the rated load from the trim search's deck moved the node by 23 uV or less at 5 ns, but it saved under 5% of the run and needed an ideal stand-in on vout for the switch's middle-node drive. The search stays on the whole analog IP.
+- **Clock edges into the logic's bridges.** Driving the logic's inputs straight from sources, without kit buffers, halved the whole circuit's run, but one release came 0.14 ns late and moved code 512 held before a 1023 by 0.15 mV (midcode_successor 0.084 LSB at tt against 0.001 with buffers). A bridge fires at the first time point past its threshold, which on a linear 0.5 ns edge moves with the step. clk_bit is now a PWL source with a corner just past the threshold on every edge. Its corners were first written to six digits, which late in the run put them 0.05 ns off and moved the same level 0.11 mV (midcode_successor 0.058 LSB); they are now written to twelve.
+- **Step of the whole circuit.** On a six-frame deck of the whole circuit at tt, the held levels at a 10 ns step were up to 16 uV off those at 5 ns, which agree with 2.5 ns to 5 uV. The whole circuit and the node levels that its figures use run at 5 ns. The search's steps stay at 10 ns, which moves the second difference about 0.06 mV against 5 ns and picked the same trim at the three corners.
