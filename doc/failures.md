@@ -65,3 +65,4 @@ Every figure here is from the schematic. The first four entries come from block 
 - **A smaller search deck.** Dropping the second follower and the rated load from the trim search's deck moved the node by 23 uV or less at 5 ns, but it saved under 5% of the run and needed an ideal stand-in on vout for the switch's middle-node drive. The search stays on the whole analog IP.
 - **Clock edges into the logic's bridges.** Driving the logic's inputs straight from sources, without kit buffers, halved the whole circuit's run, but one release came 0.14 ns late and moved code 512 held before a 1023 by 0.15 mV (midcode_successor 0.084 LSB at tt against 0.001 with buffers). A bridge fires at the first time point past its threshold, which on a linear 0.5 ns edge moves with the step. clk_bit is now a PWL source with a corner just past the threshold on every edge. Its corners were first written to six digits, which late in the run put them 0.05 ns off and moved the same level 0.11 mV (midcode_successor 0.058 LSB); they are now written to twelve.
 - **Step of the whole circuit.** On a six-frame deck of the whole circuit at tt, the held levels at a 10 ns step were up to 16 uV off those at 5 ns, which agree with 2.5 ns to 5 uV. The whole circuit and the node levels that its figures use run at 5 ns. The search's steps stay at 10 ns, which moves the second difference about 0.06 mV against 5 ns and picked the same trim at the three corners.
+- **Mid-code step at the finer step.** With the whole circuit and the chosen trim's node levels at 5 ns in place of 10 ns, the held mid-code step moved from 1.095 to 1.074 LSB at tt, 1.284 to 1.260 at ss_cold and 1.327 to 1.305 at ff_hot, and the node's own step from 1.121 to 1.099, 1.369 to 1.359 and 1.389 to 1.353 (function bench through signoff sim, old bench against new, same design and trims). The 10 ns step read both steps about 0.02 LSB wide.
