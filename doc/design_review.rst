@@ -321,7 +321,7 @@ Review of the held-output design
      - CI took 6829 s against the 7200 s in which a run must finish to land, with 220 CPU-minutes in the spec check and the model bench rerun at every corner for a planted fault
      - A for the project
      - The model takes its parameters from short block simulations, the trim search runs on the smallest deck that carries every load on the node, and the whole circuit runs over as few frames as its figures need
-     - the CI log: each bench's CPU time, each configuration's total, the grand total and the wall time, under 25 minutes on 8 cores and 150 CPU-minutes in all
+     - the CI log: each bench's CPU time, each configuration's total, the grand total and the wall time. The clean-clone run of 2026-12-23 took 1021 s and 110.7 CPU-minutes in all (spec check 104.1), with the model bench at 2.0 to 2.7 CPU-minutes a variant and the function bench at 8.7 to 9.2 a corner
    * - R41
      - In hold the inner switch gate sees the second follower's offset (sigma about 11 mV, up to +33 mV at ff_hot) for the whole hold, which is small over 10 us but not over the 300 us refresh gap of a recalibration
      - B

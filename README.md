@@ -14,7 +14,7 @@ The circuits are hand-written SPICE in cells/, one block a file, and the logic i
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone on 2026-12-23 (the CI check), which ran `signoff run` on signoff/redac.toml while other simulations loaded the machine. Its spec check passed 31 of 40 items. The function and model benches ran past their time limits then (45 and 20 minutes), so the mid-code, whole-circuit, step-agreement, midcode_successor and model rows got no value in that run and are not quoted here; their limits are now 90 and 60 minutes. range_next was then one row at tt's trim and missed at ss_cold (0.467 LSB); it is now a row per corner at that corner's calibrated trim. The run ended before signoff/redac_core.toml was signed off, so no verdict of this design is recorded here. The core's rows use its extracted netlist (capacitance only); the followers, sink, comparator and bias are still simulated from their schematics; the model rows come from the error-and-noise model with parameters from simulations of the same netlists at each corner. doc/datasheet.md has every row at every corner with its source and run.
+Every figure below comes from one complete, green `.ci/run` in a clean clone on 2026-12-23 (CI=true, empty HOME, 8 cores, nothing else running). It took 1021 s of wall time and 110.7 CPU-minutes in all, of which the spec check of signoff/redac.toml took 104.1 CPU-minutes and 797 s. Both configurations ended SIGNOFF PASS: signoff/redac.toml passed 44 of 44 spec items and 3 of 3 planted faults, and signoff/redac_core.toml passed DRC, LVS, extraction, its spec items and its fault. The core's rows use its extracted netlist (capacitance only); the followers, sink, comparator and bias are still simulated from their schematics; the model rows come from the error-and-noise model with parameters from simulations of the same netlists at each corner. doc/datasheet.md has every row at every corner with its source and run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below comes from one `.ci/run` in a clean clone on 2026-12-23 (the 
 | Switch phase gap, ns | at least 0.3 | 1.18 | 1.12 | 0.81 | extracted core |
 | vout move for 15 nA into the middle node, 1.62 / 1.98 V, LSB | at most 0.25 | | | 0.160 / 0.119 | extracted core |
 | Range ends monotonic, mV | at least 0 | 0.20 | 1.34 | 0.056 | extracted core |
-| Next level after an end code, at tt's trim, LSB | at most 0.25 | 0.072 | 0.467 | 0.023 | extracted core |
+| Next level after an end code, at each corner's calibrated trim, LSB | at most 0.25 | 0.072 | 0.181 | 0.065 | extracted core |
 | Held output's supply rejection at 10 kHz, dB | at least 40 | 42.6 | 42.2 | 43.0 | extracted core |
 | Output noise at vout, 10 Hz to 50 kHz, uV rms | at most 457 | 134 | 119 | 145 | extracted core, estimate from .noise |
 | Calibration sign margin at +-0.4 LSB, counts | at least 1 | 6 | 7 | 4 | extracted core |
@@ -39,12 +39,18 @@ Every figure below comes from one `.ci/run` in a clean clone on 2026-12-23 (the 
 | T_del, ns | at least 14 | 20.9 | 34.4 | 15.8 | extracted core |
 | Released driver's leakage, nA | at most 0.5 | 0.013 | 0.011 | 0.028 | extracted core |
 | Power, continuous conversion, uW | at most 30 (stretch 15) | 24.0 | | | extracted core (stretch missed) |
+| Mid-code step after trim, LSB | 0.25 to 1.75 | 1.074 | 1.260 | 1.305 | extracted core |
+| Whole circuit, eight codes against their line, LSB | at most 2.5 | 0.401 | 0.161 | 0.554 | extracted core |
+| Held mid-code step, successor 0 against 1023, LSB | at most 0.25 | 0.0015 | 0.0043 | 0.0008 | extracted core |
+| Model INL / SINAD at 1.62 V, LSB / dB | at most 1.5 / at least 50 | 0.432 / 52.3 | 0.272 / 53.9 | 0.896 / 50.9 | model |
+| Model SFDR at 1.62 V, dB | at least 62 (stretch) | 65.3 | 66.2 | 60.3 | model (stretch missed at ff_hot) |
+| Model against transistors, mid-code step, LSB | at most 0.25 | 0.001 | 0.031 | 0.029 | model |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL in Icarus |
 | Routed logic: setup slack, hold slack (ns), violations | at least 0, 0; 0 | 4.39, 0.17; 0 | | | stock OpenROAD flow |
 
-The stability bench in the same run gave at least 76.1 dB of loop gain for the first follower and 74.4 dB for the second at the three corners, over the 70 dB that the follower budget asks; both are rows now (loop_gain_first_follower, loop_gain_second_follower). The chain's offset at mid-supply is +0.6 mV at tt, with a sigma of 11.5 mV over the mismatch run (doc/datasheet.md).
+The same run gave at least 76.1 dB of loop gain for the first follower and 74.4 dB for the second at the three corners (loop_gain_first_follower, loop_gain_second_follower). The chain's offset at mid-supply is in doc/datasheet.md.
 
-The drawn core alone (signoff/redac_core.toml): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (signoff run while the switch was redrawn; the core is 184.9 x 132.4 um). The sampling switch's outer PMOS is now lvt 0.84/1.0, and a non-overlap generator of kit cells on VDDA gives the middle-node drive its own phases.
+The drawn core alone (signoff/redac_core.toml, same run): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched; the core is 184.9 x 132.4 um. The sampling switch's outer PMOS is now lvt 0.84/1.0, and a non-overlap generator of kit cells on VDDA gives the middle-node drive its own phases.
 
 Planted faults, each a patch applied to a copy and each caught: the bias start-up kick on the wrong node (start-up row), the followers' input pair drawn from the regular NMOS instead of the native one (model INL), the sampling switch's dummies drawn at full width (LVS of the core), and the search keeping a bit when q is positive (logic bench).
 
@@ -60,30 +66,30 @@ Known weaknesses, on the pending list unless said otherwise:
 
 ## Benches
 
-| Bench | What it runs | Corners | CPU in the run above |
+| Bench | What it runs | Corners | CPU-minutes in the run above |
 |---|---|---|---|
-| function | Trim search on the whole analog IP at a 10 ns step (a code-0 frame, then 511, 512 and 513 per step), then the whole circuit with its logic through d_cosim at the chosen trim at a 5 ns step, each held level read a quarter period before the switch closes again, after a code 0 and before a code 0 or 1023 | all | |
-| calsign | Bit period detuned to +0.4 and -0.4 LSB of mid-code error, then one calibration step with the sink, comparator and counting | all | |
-| chain | 16 held levels through both followers, settling and history cases | all, 10 mismatch samples at tt, and 1.62 V | |
-| held | vout over each hold at 0.2 V, 1.3 V and VDD - 0.3 V, each after 1023, 0 and 511 and before 0, 511 and 1023, through the real driver | all at 85 C, and at 1.62 and 1.98 V | |
-| droop | Holds at 0.2 V, 1.3 V and VDD - 0.3 V over 10 us at 85 C while the next conversions run, the worse of hold node and vout | all, and 10 mismatch samples at tt | |
-| range | Codes 0, 1, 1022 and 1023 held, and an in-range code after each end | all, each at its calibrated trim | |
-| switch_leak | The sampling switch's outer-gate leakage into the middle node in hold, buf 12 mV inside either rail | all at 85 C, 1.62 and 1.98 V | |
-| phases | The gap between the switch gates and the middle-node drive on both edges | all | |
-| inject | vout's move for 15 nA stepped into the switch's middle node in hold | ff_hot at 1.62 and 1.98 V | |
-| supply | Held output's rejection of VDDA ripple and its noise at vout with the switch open | all | |
-| stability | Loop gain of each follower with its load across the input range, in track and hold | all | |
-| startup | Bias reference with 1 us and 1 ms supply ramps | all | |
-| power | Three frames of conversion with the logic as kit cells at transistor level, two measured | tt | |
-| driver | T_del into the RC network and the released driver's leakage | all | |
-| model | Error-and-noise model: bank weights and the node's resistance from small-signal runs of the node with the driver holding its end of R, time-constant scale, T_del, offset and bit errors from one 14-frame conversion at the first search's trim, chain transfer from 21 forced node levels, comparator and .noise; then the search, the agreement check at the corner's own supply and the 0.8 kHz sine at 1.62 V | all, at 1.62 V and at each corner's supply | |
-| logic | RTL benches in Icarus: the sequencer and 21 whole searches around a behavioural node, and the reset test | one | |
-| flow | The stock OpenROAD flow on the logic for sky130hd, slow and fast Liberty corners | one | |
+| function | Trim search on the whole analog IP at a 10 ns step (a code-0 frame, then 511, 512 and 513 per step), then the whole circuit with its logic through d_cosim at the chosen trim at a 5 ns step, each held level read a quarter period before the switch closes again, after a code 0 and before a code 0 or 1023 | all | 26.9 (8.7 to 9.2 a corner) |
+| calsign | Bit period detuned to +0.4 and -0.4 LSB of mid-code error, then one calibration step with the sink, comparator and counting | all | 11.4 |
+| chain | 16 held levels through both followers, settling and history cases | all, 10 mismatch samples at tt, and 1.62 V | 11.5 |
+| held | vout over each hold at 0.2 V, 1.3 V and VDD - 0.3 V, each after 1023, 0 and 511 and before 0, 511 and 1023, through the real driver | all at 85 C, and at 1.62 and 1.98 V | 8.5 |
+| droop | Holds at 0.2 V, 1.3 V and VDD - 0.3 V over 10 us at 85 C while the next conversions run, the worse of hold node and vout | all, and 10 mismatch samples at tt | 4.0 |
+| range | Codes 0, 1, 1022 and 1023 held, and an in-range code after each end | all, each at its calibrated trim | 6.2 |
+| switch_leak | The sampling switch's outer-gate leakage into the middle node in hold, buf 12 mV inside either rail | all at 85 C, 1.62 and 1.98 V | 1.5 |
+| phases | The gap between the switch gates and the middle-node drive on both edges | all | 0.3 |
+| inject | vout's move for 15 nA stepped into the switch's middle node in hold | ff_hot at 1.62 and 1.98 V | 0.3 |
+| supply | Held output's rejection of VDDA ripple and its noise at vout with the switch open | all | 0.1 |
+| stability | Loop gain of each follower with its load across the input range, in track and hold | all | 0.3 |
+| startup | Bias reference with 1 us and 1 ms supply ramps | all | 0.1 |
+| power | Three frames of conversion with the logic as kit cells at transistor level, two measured | tt | 8.5 |
+| driver | T_del into the RC network and the released driver's leakage | all | 4.9 |
+| model | Error-and-noise model: bank weights and the node's resistance from small-signal runs of the node with the driver holding its end of R, time-constant scale, T_del, offset and bit errors from one 14-frame conversion at the first search's trim, chain transfer from 21 forced node levels, comparator and .noise; then the search, the agreement check at the corner's own supply and the 0.8 kHz sine at 1.62 V | all, at 1.62 V and at each corner's supply | 14.5 (2.0 to 2.7 a variant, six runs) |
+| logic | RTL benches in Icarus: the sequencer and 21 whole searches around a behavioural node, and the reset test | one | 0.2 |
+| flow | The stock OpenROAD flow on the logic for sky130hd, slow and fast Liberty corners | one | 4.7 |
 | calibration | The whole calibration search on the transistors with the logic, make calibration only | tt, ss_cold, ff_hot | about a day each |
-| core | The core alone: hold droop at 85 C, and the node's capacitance with the bank all off and all on (signoff/redac_core.toml) | all, at 85 C | |
+| core | The core alone: hold droop at 85 C, and the node's capacitance with the bank all off and all on (signoff/redac_core.toml) | all, at 85 C | 0.4 (signoff/redac_core.toml) |
 | comparator | Trip point, input capacitance, delay and noise of the comparator alone (no row uses it) | on request | |
 
-The CI log prints every bench run's time and the pending list. No CPU time per bench is quoted from the CI check above, which shared the machine with other runs and did not finish.
+The CI log prints signoff/pending, each bench's CPU, each configuration's total and the grand total. In the run above the planted faults took 5.4 CPU-minutes (follower_pair_not_native, caught by model_inl at tt), 0.3 (search_sign_swapped) and 0.1 (bias_kick_on_nbias).
 
 ## Use
 
