@@ -4,26 +4,27 @@
 * rated_load=0 sizes the cell for the sampling switch and 1 pF hold capacitor, rated_load=1 for the
 * 5 pF rated load. Currents count units of 0.25 uA at tt, each a PMOS or NMOS 4/8 at the reference's
 * density, so every current source saturates in about 0.15 V.
-* first follower: 0.5 uA tail over 0.26 pF; the class-AB output idles near 2.5 uA and drives the
+* first follower: 0.5 uA tail over 0.33 pF; the class-AB output idles near 2.9 uA and drives the
 * hold capacitor hard in both directions
-* second follower: 0.5 uA tail over 0.27 pF for about 1.8 V/us, degenerated to keep the crossover
-* on 5 pF near 1 MHz; the output idles near 1.5 uA, and either output device can take several uA
+* second follower: 0.5 uA tail over 0.38 pF, degenerated to keep the crossover on 5 pF near 1 MHz;
+* the output idles near 2 uA, and either output device can take several uA
 .param pair_w={rated_load ? 4 : 8}
 .param degen_l={rated_load ? 300 : 20}
 .param tail_n={rated_load ? 2 : 2}
 .param fold_n={rated_load ? 3 : 3}
-.param mirror_l={rated_load ? 6 : 2}
-.param op_w={rated_load ? 6 : 12}
-.param sink_w={rated_load ? 4 : 5.5}
+.param mirror_l={rated_load ? 10 : 2}
+.param opu_w={rated_load ? 0.75 : 1.5}
+.param snu_w={rated_load ? 0.5 : 0.69}
 .param sink_l={rated_load ? 1 : 2}
-.param spd_w={rated_load ? 0.42 : 0.42}
-.param snd_w={rated_load ? 0.42 : 0.42}
-.param cc_side={rated_load ? 8 : 9}
-.param ccp_side={rated_load ? 8.5 : 7}
+.param cc_side={rated_load ? 9.5 : 10}
+.param ccp_side={rated_load ? 10 : 8}
 .param rz_l={rated_load ? 800 : 200}
 .param rzp_l={rated_load ? 600 : 300}
 .param tail_w={4*tail_n}
 .param fold_w={4*fold_n}
+.param stack_w={rated_load ? 3 : 3.5}
+.param top_w={rated_load ? 4 : 4}
+.param top_l={rated_load ? 1 : 0.5}
 .param casc_w={rated_load ? 8 : 4}
 
 * BIAS
@@ -60,9 +61,13 @@ Xpb fb vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={fold_w} l=8 ad={0.29*fold_w}
 * too wide or this cascode loses its drain voltage at ff_hot
 Xca o1p ibias fa VDDA sky130_fd_pr__pfet_01v8_lvt w={casc_w} l=2 ad={0.29*casc_w} as={0.29*casc_w} pd={2*casc_w+0.58} ps={2*casc_w+0.58}
 Xcb dm ibias fb VDDA sky130_fd_pr__pfet_01v8_lvt w={casc_w} l=2 ad={0.29*casc_w} as={0.29*casc_w} pd={2*casc_w+0.58} ps={2*casc_w+0.58}
-* 6 um long in the second follower for loop gain with its short output sink
-Xna o1n dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnb dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Self-cascoded mirror: the wide, short upper device holds the lower one's drain, which keeps the
+* first stage's gain where the output stage loses its own near either end of the range. The second
+* follower's 10 um lower devices add gain for its short output sink.
+Xna na dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnat o1n dm na VSS sky130_fd_pr__nfet_01v8 w={top_w} l={top_l} ad={0.29*top_w} as={0.29*top_w} pd={2*top_w+0.58} ps={2*top_w+0.58}
+Xnb nb dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnbt dm dm nb VSS sky130_fd_pr__nfet_01v8 w={top_w} l={top_l} ad={0.29*top_w} as={0.29*top_w} pd={2*top_w+0.58} ps={2*top_w+0.58}
 
 * LOW-RANGE PMOS PAIR
 * steering device 20 times the pair's W/L keeps the pair off above 0.2 V at every corner
@@ -75,33 +80,48 @@ X2b dm inn ptail VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 * The floating pair carries the mirror branch between the two output gates. Its gates sit two
 * diode drops from each rail, so the output devices idle at a current set by the stacks and
 * either one can be driven far past it.
-* lvt 6/2 and 12/2 at 2 um: under 0.35 V of o1p's drop at ff_hot would take the cascode out of
-* saturation, and a short L keeps the gate's pole clear of the crossover. The first follower's
-* wide device idles at a higher current, which keeps its phase margin with the cascode's pole.
-Xop out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={op_w} l=2 ad={0.29*op_w} as={0.29*op_w} pd={2*op_w+0.58} ps={2*op_w+0.58}
-* 4/1 and 5.5/2: small gates on o1n, idle current about 10 and 13 times the stack's density
-Xo out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={sink_w} l={sink_l} ad={0.29*sink_w} as={0.29*sink_w} pd={2*sink_w+0.58} ps={2*sink_w+0.58}
-* 1.25/1: near the stack's density at half the branch current
+* Each output device is eight unit fingers, and each stack's diode is one more of the same finger,
+* so the idle current is eight times the stack's at equal density in the floating pair: lvt 0.75/2
+* and 1.5/2 PMOS, 0.5/1 and 0.69/2 NMOS. L = 2 keeps o1p's drop under 0.45 V for the cascode at
+* ff_hot, and a short L keeps the gate's pole clear of the crossover.
+Xop1 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
+Xop2 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
+Xop3 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
+Xop4 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
+Xop5 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
+Xop6 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
+Xop7 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
+Xop8 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
+Xo1 out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w} as={0.29*snu_w} pd={2*snu_w+0.58} ps={2*snu_w+0.58}
+Xo2 out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w} as={0.29*snu_w} pd={2*snu_w+0.58} ps={2*snu_w+0.58}
+Xo3 out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w} as={0.29*snu_w} pd={2*snu_w+0.58} ps={2*snu_w+0.58}
+Xo4 out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w} as={0.29*snu_w} pd={2*snu_w+0.58} ps={2*snu_w+0.58}
+Xo5 out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w} as={0.29*snu_w} pd={2*snu_w+0.58} ps={2*snu_w+0.58}
+Xo6 out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w} as={0.29*snu_w} pd={2*snu_w+0.58} ps={2*snu_w+0.58}
+Xo7 out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w} as={0.29*snu_w} pd={2*snu_w+0.58} ps={2*snu_w+0.58}
+Xo8 out o1n VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w} as={0.29*snu_w} pd={2*snu_w+0.58} ps={2*snu_w+0.58}
+* 1.25/1, twins of the stacks' upper diodes; each carries half the branch, near the stack's current
 Xfp o1n vfp o1p VDDA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 Xfn o1p vfn o1n VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * PMOS STACK
-* 0.125 uA; each diode has its output or floating device's L
-Xsp1 sp1 sp1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={spd_w} l=2 ad={0.29*spd_w} as={0.29*spd_w} pd={2*spd_w+0.58} ps={2*spd_w+0.58}
-Xsp2 vfp vfp sp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xspi vfp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3.5/8 and 3/8 at vbn: about 0.27 and 0.23 uA at tt, which sets the two idle currents
+Xsp1 sp1 sp1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
+Xsp2 vfp vfp sp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+Xspi vfp vbn VSS VSS sky130_fd_pr__nfet_01v8 w={stack_w} l=8 ad={0.29*stack_w} as={0.29*stack_w} pd={2*stack_w+0.58} ps={2*stack_w+0.58}
 
 * NMOS STACK
-Xsni vfn vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsn2 vfn vfn sn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn1 sn1 sn1 VSS VSS sky130_fd_pr__nfet_01v8 w={snd_w} l={sink_l} ad={0.29*snd_w} as={0.29*snd_w} pd={2*snd_w+0.58} ps={2*snd_w+0.58}
+Xsni vfn vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={stack_w} l=8 ad={0.29*stack_w} as={0.29*stack_w} pd={2*stack_w+0.58} ps={2*stack_w+0.58}
+Xsn2 vfn vfn sn1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+Xsn1 sn1 sn1 VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w} as={0.29*snu_w} pd={2*snu_w+0.58} ps={2*snu_w+0.58}
 
 * COMPENSATION
 * Each output gate has its own Miller capacitor and zero resistor, because the floating pair is
-* too weak a path to hold the other gate near the crossover. The first follower takes 160 and
-* 100 fF with 200 and 300 kohm, the second 130 and 145 fF with 0.8 and 0.6 Mohm. Larger zero
+* too weak a path to hold the other gate near the crossover. The first follower takes 200 and
+* 130 fF with 200 and 300 kohm, the second 180 and 200 fF with 0.8 and 0.6 Mohm. Larger zero
 * resistors leave a pole-zero doublet near 0.4 MHz at ss and 85 C, whose tail is still several LSB
-* one period after valid; the wider output stage keeps the phase margin at ff_hot with these.
+* one period after valid. These capacitors hold both followers above 65 degrees at every corner
+* and at the crossings, where res and cap sit at opposite corners from the devices.
 * Narrow poly keeps the resistor's capacitance off the gate nodes.
 Xrz out zc VSS sky130_fd_pr__res_high_po w=0.35 l={rz_l}
 Xcc zc o1n sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}

@@ -11,6 +11,7 @@ from redac.ngspice import SimulationError, read_table
 
 LEVELS = 16
 TABLE = "chain.txt"
+MIDDLE_V = 1.0
 
 
 def measure(path, vdd):
@@ -24,12 +25,25 @@ def measure(path, vdd):
         raise SimulationError(f"{path}: {len(node)} levels, not {LEVELS}")
     error = best_line_error(node, vout)
     gain, offset = np.polyfit(node, vout, 1)
+    level, shift = offsets(node, vout)
     return {
         "error_lsb": worst(error) / lsb,
         "settle_lsb": worst(settle) / lsb,
         "gain": float(gain),
         "offset_mv": float(offset) * 1e3,
+        "offset_low_mv": shift[0],
+        "offset_middle_mv": float(np.interp(MIDDLE_V, level, shift)),
+        "offset_high_mv": shift[-1],
     }
+
+
+def offsets(node, vout):
+    """The chain's offset, vout - node in mV, at each input level in rising order."""
+    order = np.argsort(node)
+    level = np.asarray(node, dtype=float)[order]
+    if not level[0] < MIDDLE_V < level[-1]:
+        raise ValueError(f"levels {level[0]:.3f} to {level[-1]:.3f} V do not span {MIDDLE_V} V")
+    return level, (np.asarray(vout, dtype=float)[order] - level) * 1e3
 
 
 def main():
@@ -41,9 +55,12 @@ def main():
         return 2
     try:
         figures = measure(folder / TABLE, vdd)
+        _, node, vout, _ = read_table(folder / TABLE, 3)
     except (OSError, ValueError, SimulationError) as failure:
         print(f"chain: {failure}", file=sys.stderr)
         return 1
+    for level, shift in zip(*offsets(node, vout)):
+        print(f"offset at {level:.4f} V: {shift:.4f} mV")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

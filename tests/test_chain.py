@@ -119,3 +119,19 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     assert chain.main() == 0
     printed = capsys.readouterr().out
     assert "error_lsb = " in printed and "settle_lsb = " in printed
+
+
+def test_offsets_at_the_ends_and_middle(tmp_path):
+    node = levels()
+    # 1 mV at 0 V, rising 2 mV per volt, levels written top first
+    vout = node + 0.001 + 0.002 * node
+    figures = chain.measure(write_table(tmp_path / "chain.txt", node[::-1], vout[::-1], np.zeros(16)), VDD)
+    assert figures["offset_low_mv"] == pytest.approx(1.4, rel=1e-6)
+    assert figures["offset_middle_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["offset_high_mv"] == pytest.approx(1.0 + 2 * (VDD - 0.3), rel=1e-6)
+
+
+def test_offsets_need_levels_around_the_middle(tmp_path):
+    node = np.linspace(0.2, 0.9, 16)
+    with pytest.raises(ValueError):
+        chain.measure(write_table(tmp_path / "chain.txt", node, node, np.zeros(16)), VDD)
