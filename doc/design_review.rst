@@ -311,7 +311,7 @@ Review of the held-output design
      - The second follower has 62.7 deg at ff_hot without mismatch, 56.8 to 66.2 deg over 20 mismatch samples there, and 57.9 deg at the crossing with ss devices, res and cap low, -40 C and 1.62 V; its class-AB idle current rests on 0.42 um diodes in other model bins than the output devices
      - A
      - At least 65 deg at every corner without mismatch, and class-AB diodes built from the output devices' own unit finger so that the idle ratio is a finger count
-     - a stability row over 10 fixed-seed mismatch samples at ff_hot (at least 60 deg) and crossing_pm_second at all six crossings; not built yet (crossing_pm_second on the pending list)
+     - pm_second_mismatch, the stability bench over 10 fixed-seed mismatch samples at ff_hot (at least 60 deg), and the stability bench at the six crossings (make crossings, doc/crossings.md). The followers' idle current is now eight output fingers against one stack finger, and both keep more than 65 deg at every corner (pm_first_follower, pm_second_follower)
    * - R39
      - Without the MIM overlap that Magic counts twice, the search at the low-RC crossing needs about 102.6% of the bank, so the trim runs out in silicon
      - A
@@ -330,5 +330,5 @@ Review of the held-output design
    * - R42
      - The class-AB followers bent the chain's offset by up to 3.1 mV above about 1.0 V, tripling the chain's error (0.370, 0.256 and 0.595 LSB) and taking the model's SFDR at ff_hot to 60.1 dB
      - A for the model rows, B for the chain row
-     - The followers keep their loop gain to the top of the range, with headroom for the folding sources, the native pair and the output PMOS's cascode
-     - chain_linearity at most 0.2 LSB at every corner as a design target, the model's SFDR stretch row met again, and the chain bench's offset against its input; not built yet
+     - The followers keep their loop gain to the top of the range, with headroom for the folding sources, the native pair and the output PMOS's cascode. Split level by level, most of the bend was the sampling switch's pedestal: its outer PMOS, opening with the inner gate, threw its channel charge through the inner PMOS onto the hold capacitor. The outer gates now open after the inner ones, with dummies of their own on the middle node
+     - chain_linearity at most 0.2 LSB at every corner as a design target, the chain bench's offset at each level (offset_low_mv, offset_middle_mv, offset_high_mv), switch_open_order on the phases bench, the loop gain rows at four levels, and the model's SFDR stretch row

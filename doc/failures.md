@@ -66,3 +66,6 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Clock edges into the logic's bridges.** Driving the logic's inputs straight from sources, without kit buffers, halved the whole circuit's run, but one release came 0.14 ns late and moved code 512 held before a 1023 by 0.15 mV (midcode_successor 0.084 LSB at tt against 0.001 with buffers). A bridge fires at the first time point past its threshold, which on a linear 0.5 ns edge moves with the step. clk_bit is now a PWL source with a corner just past the threshold on every edge. Its corners were first written to six digits, which late in the run put them 0.05 ns off and moved the same level 0.11 mV (midcode_successor 0.058 LSB); they are now written to twelve.
 - **Step of the whole circuit.** On a six-frame deck of the whole circuit at tt, the held levels at a 10 ns step were up to 16 uV off those at 5 ns, which agree with 2.5 ns to 5 uV. The whole circuit and the node levels that its figures use run at 5 ns. The search's steps stay at 10 ns, which moves the second difference about 0.06 mV against 5 ns and picked the same trim at the three corners.
 - **Mid-code step at the finer step.** With the whole circuit and the chosen trim's node levels at 5 ns in place of 10 ns, the held mid-code step moved from 1.095 to 1.074 LSB at tt, 1.284 to 1.260 at ss_cold and 1.327 to 1.305 at ff_hot, and the node's own step from 1.121 to 1.099, 1.369 to 1.359 and 1.389 to 1.353 (function bench through signoff sim, old bench against new, same design and trims). The 10 ns step read both steps about 0.02 LSB wide.
+- **Chain bend at the top of the range.** The class-AB revision left the chain's error at 0.370, 0.256 and 0.595 LSB, its offset rising about 3 mV above 1.0 V at ff_hot. Split level by level on a schematic core, the two followers' offsets stayed within 0.3 mV of flat, while the held level jumped 2.3 mV up at the top of the range as the switch opened. The outer and inner gates opened together, and the outer PMOS (0.84/1 um, long for leakage) threw its channel charge on the middle node, a 0.48 V spike at ff_hot, part of which reached the hold capacitor through the closing inner PMOS. The outer gates now open one delay cell after the inner ones, half-size dummies on the middle node take back the outer gate's charge, and the inner dummies are 0.5 um wide for the 0.6 share of the inner gate's charge that reaches the hold capacitor. Chain error 0.055, 0.086 and 0.114 LSB at tt, ss_cold and ff_hot (chain bench through signoff sim, extracted core, followers before their revision).
+- **Inner switch at the least width.** An inner gate of 0.42 um with longer channels, sized against full-width dummies, left the hold capacitor 0.6 mV short at the end of the track window near mid-supply at ss_cold, where both of its devices are barely on (chain error 0.30 LSB, schematic core). The inner gate stays 0.84 um.
+- **Follower phase margin, attempts.** At ff_hot, first and second follower, phase margin and least loop gain (stability bench on dev decks, extracted core of the old switch): unit-finger class-AB stacks at about 0.32 uA gave 67.8 and 76.3 deg but 71.3 and 69.6 dB, because the output stage's gain fell from 43 to 28 dB at the top of the range, where the idle PMOS keeps only 0.3 V, and more idle current made it worse; output devices at L = 3 and 1.5 um, 60.3 and 62.7 deg with 69.2 and 69.3 dB; cascodes at L = 4, 70.4 and 70.0 deg with 69.6 and 69.5 dB; wider output devices, no gain, because o1p rose and the cascode lost its drop; self-cascoded mirrors, 3 to 5 dB more but 60 to 64 deg on the first follower; the same with about 25% more Miller capacitance on each follower, 75.9 and 80.4 deg with 74.8 and 74.5 dB, and at least 67.7 deg at the six crossings (stability bench through signoff sim). The power row rose from 24.0 to 26.4 uW at tt.
