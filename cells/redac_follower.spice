@@ -6,8 +6,8 @@
 * density, so every current source saturates in about 0.15 V.
 * first follower: 0.5 uA tail over 0.33 pF; the class-AB output idles near 2.9 uA and drives the
 * hold capacitor hard in both directions
-* second follower: 0.5 uA tail over 0.38 pF, degenerated to keep the crossover on 5 pF near 1 MHz;
-* the output idles near 2 uA, and either output device can take several uA
+* second follower: 0.5 uA tail over 0.34 pF, degenerated to keep the crossover on 5 pF near 1 MHz;
+* the output idles near 2.7 uA, and either output device can take several uA
 .param pair_w={rated_load ? 4 : 8}
 .param degen_l={rated_load ? 300 : 20}
 .param tail_n={rated_load ? 2 : 2}
@@ -16,13 +16,13 @@
 .param opu_w={rated_load ? 0.75 : 1.5}
 .param snu_w={rated_load ? 0.5 : 0.69}
 .param sink_l={rated_load ? 1 : 2}
-.param cc_side={rated_load ? 9.5 : 10}
-.param ccp_side={rated_load ? 10 : 8}
-.param rz_l={rated_load ? 800 : 200}
-.param rzp_l={rated_load ? 600 : 300}
+.param cc_side={rated_load ? 9 : 10}
+.param ccp_side={rated_load ? 9.5 : 8}
+.param rz_l={rated_load ? 560 : 200}
+.param rzp_l={rated_load ? 420 : 300}
 .param tail_w={4*tail_n}
 .param fold_w={4*fold_n}
-.param stack_w={rated_load ? 3 : 3.5}
+.param stack_w={rated_load ? 3.5 : 3.5}
 .param top_w={rated_load ? 4 : 4}
 .param top_l={rated_load ? 1 : 0.5}
 .param casc_w={rated_load ? 8 : 4}
@@ -105,7 +105,7 @@ Xfp o1n vfp o1p VDDA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3
 Xfn o1p vfn o1n VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * PMOS STACK
-* 3.5/8 and 3/8 at vbn: about 0.27 and 0.23 uA at tt, which sets the two idle currents
+* 3.5/8 at vbn: about 0.27 uA at tt, which sets the idle current
 Xsp1 sp1 sp1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
 Xsp2 vfp vfp sp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 Xspi vfp vbn VSS VSS sky130_fd_pr__nfet_01v8 w={stack_w} l=8 ad={0.29*stack_w} as={0.29*stack_w} pd={2*stack_w+0.58} ps={2*stack_w+0.58}
@@ -118,10 +118,10 @@ Xsn1 sn1 sn1 VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w
 * COMPENSATION
 * Each output gate has its own Miller capacitor and zero resistor, because the floating pair is
 * too weak a path to hold the other gate near the crossover. The first follower takes 200 and
-* 130 fF with 200 and 300 kohm, the second 180 and 200 fF with 0.8 and 0.6 Mohm. Larger zero
-* resistors leave a pole-zero doublet near 0.4 MHz at ss and 85 C, whose tail is still several LSB
-* one period after valid. These capacitors hold both followers above 65 degrees at every corner
-* and at the crossings, where res and cap sit at opposite corners from the devices.
+* 130 fF with 200 and 300 kohm, the second 160 and 180 fF with 0.52 and 0.39 Mohm. The second
+* follower's zero sits near 1.9 MHz at tt: with larger capacitors or resistors its pole-zero
+* doublet leaves a tail still moving vout one period after valid at ss and 85 C, and with smaller
+* ones the margin falls under 60 degrees where res and cap are low and the devices slow and cold.
 * Narrow poly keeps the resistor's capacitance off the gate nodes.
 Xrz out zc VSS sky130_fd_pr__res_high_po w=0.35 l={rz_l}
 Xcc zc o1n sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
