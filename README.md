@@ -14,51 +14,53 @@ The circuits are hand-written SPICE in cells/, one block a file, and the logic i
 
 ## Results
 
-Every figure below comes from one complete, green `.ci/run` in a clean clone on 2026-12-23 (CI=true, empty HOME, 8 cores, nothing else running). It took 1021 s of wall time and 110.7 CPU-minutes in all, of which the spec check of signoff/redac.toml took 104.1 CPU-minutes and 797 s. Both configurations ended SIGNOFF PASS: signoff/redac.toml passed 44 of 44 spec items and 3 of 3 planted faults, and signoff/redac_core.toml passed DRC, LVS, extraction, its spec items and its fault. The core's rows use its extracted netlist (capacitance only); the followers, sink, comparator and bias are still simulated from their schematics; the model rows come from the error-and-noise model with parameters from simulations of the same netlists at each corner. doc/datasheet.md has every row at every corner with its source and run.
+Every figure below comes from one complete, green `.ci/run` in a clean clone on 2026-12-23 (CI=true, empty HOME, 8 cores, nothing else running). It took 1148 s of wall time and 121.3 CPU-minutes in all, of which the spec check of signoff/redac.toml took 113.2 CPU-minutes and 864 s. Both configurations ended SIGNOFF PASS: signoff/redac.toml passed 46 of 46 spec items and 3 of 3 planted faults, and signoff/redac_core.toml passed DRC, LVS, extraction, its spec items and its fault. The core's rows use its extracted netlist (capacitance only); the followers, sink, comparator and bias are still simulated from their schematics; the model rows come from the error-and-noise model with parameters from simulations of the same netlists at each corner. doc/datasheet.md has every row at every corner with its source and run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Held vout over the hold at 85 C, LSB | at most 0.25 | 0.107 | 0.075 | 0.140 | extracted core |
-| Same at 1.62 V / 1.98 V, LSB | at most 0.25 | 0.120 / 0.095 | 0.075 (1.98 V) | 0.169 (1.62 V) | extracted core |
-| Hold droop over 10 us at 85 C, worse of hold and vout at three levels, LSB | at most 0.5 | 0.103 | 0.091 | 0.112 | extracted core |
-| Same over 10 mismatch samples at tt, LSB | at most 0.5 | 0.109 worst | | | extracted core |
+| Held vout over the hold at 85 C, LSB | at most 0.25 | 0.093 | 0.092 | 0.112 | extracted core |
+| Same at 1.62 V / 1.98 V, LSB | at most 0.25 | 0.093 / 0.093 | 0.166 (1.98 V) | 0.111 (1.62 V) | extracted core |
+| Hold droop over 10 us at 85 C, worse of hold and vout at three levels, LSB | at most 0.5 | 0.104 | 0.092 | 0.114 | extracted core |
+| Same over 10 mismatch samples at tt, LSB | at most 0.5 | 0.105 worst | | | extracted core |
 | Switch leakage into the middle node at 85 C, 1.62 / 1.98 V, nA | at most 15 | 0.43 / 0.48 | 0.049 / 0.055 | 3.29 / 3.67 | extracted core |
-| Switch phase gap, ns | at least 0.3 | 1.18 | 1.12 | 0.81 | extracted core |
-| vout move for 15 nA into the middle node, 1.62 / 1.98 V, LSB | at most 0.25 | | | 0.160 / 0.119 | extracted core |
-| Range ends monotonic, mV | at least 0 | 0.20 | 1.34 | 0.056 | extracted core |
-| Next level after an end code, at each corner's calibrated trim, LSB | at most 0.25 | 0.072 | 0.181 | 0.065 | extracted core |
-| Held output's supply rejection at 10 kHz, dB | at least 40 | 42.6 | 42.2 | 43.0 | extracted core |
-| Output noise at vout, 10 Hz to 50 kHz, uV rms | at most 457 | 134 | 119 | 145 | extracted core, estimate from .noise |
-| Calibration sign margin at +-0.4 LSB, counts | at least 1 | 6 | 7 | 4 | extracted core |
+| Switch phase gap, ns | at least 0.3 | 1.17 | 1.12 | 0.80 | extracted core |
+| Outer gates' lag behind the inner gates at opening, ns | at least 0.1 | 0.61 | 0.62 | 0.39 | extracted core |
+| vout move for 15 nA into the middle node, 1.62 / 1.98 V, LSB | at most 0.25 | | | 0.116 / 0.088 | extracted core |
+| Range ends monotonic, mV | at least 0 | 0.14 | 1.54 | 0.044 | extracted core |
+| Next level after an end code, at each corner's calibrated trim, LSB | at most 0.25 | 0.058 | 0.063 | 0.054 | extracted core |
+| Held output's supply rejection at 10 kHz, dB | at least 40 | 41.7 | 41.9 | 42.1 | extracted core |
+| Output noise at vout, 10 Hz to 50 kHz, uV rms | at most 457 | 90 | 82 | 95 | extracted core, estimate from .noise |
+| Calibration sign margin at +-0.4 LSB, counts | at least 1 | 5 | 7 | 4 | extracted core |
 | Comparator trip below V(512), mV | 25 to 125 | 70.6 | 40.8 | 96.7 | extracted core |
-| Output chain linearity, LSB | at most 1.0 | 0.370 | 0.256 | 0.595 | extracted core |
-| Output chain linearity, 10 mismatch samples at tt, LSB | at most 1.0 | 0.474 worst | | | extracted core |
-| Chain settling / history, LSB | at most 0.25 | 0.006 / 0.065 | 0.024 / 0.068 | 0.001 / 0.072 | extracted core |
-| Phase margin, first / second follower, deg | at least 60 | 71.6 / 67.4 | 74.2 / 69.0 | 65.7 / 62.7 | extracted core |
+| Output chain linearity, LSB | at most 1.0 (design target 0.2) | 0.052 | 0.080 | 0.107 | extracted core |
+| Output chain linearity, 10 mismatch samples at tt, LSB | at most 1.0 | 0.135 worst | | | extracted core |
+| Chain offset at 0.2 V / 1.0 V / VDD - 0.3 V, mV | | 0.78 / 0.58 / 0.60 | 0.13 / -0.14 / -0.19 | 1.85 / 1.72 / 1.99 | extracted core |
+| Chain settling / history, LSB | at most 0.25 | 0.008 / 0.064 | 0.031 / 0.069 | 0.001 / 0.072 | extracted core |
+| Phase margin, first / second follower, deg | at least 60 (design target 65) | 79.7 / 76.6 | 81.1 / 73.4 | 75.9 / 74.9 | extracted core |
+| Second follower's phase margin over 10 mismatch samples at ff_hot, deg | at least 60 | | | 72.3 least | extracted core |
 | Bias start-up after a 1 us ramp, us | at most 20 | 2.48 | 4.76 | 2.14 | schematic |
 | T_del, ns | at least 14 | 20.9 | 34.4 | 15.8 | extracted core |
 | Released driver's leakage, nA | at most 0.5 | 0.013 | 0.011 | 0.028 | extracted core |
-| Power, continuous conversion, uW | at most 30 (stretch 15) | 24.0 | | | extracted core (stretch missed) |
-| Mid-code step after trim, LSB | 0.25 to 1.75 | 1.074 | 1.260 | 1.305 | extracted core |
-| Whole circuit, eight codes against their line, LSB | at most 2.5 | 0.401 | 0.161 | 0.554 | extracted core |
-| Held mid-code step, successor 0 against 1023, LSB | at most 0.25 | 0.0015 | 0.0043 | 0.0008 | extracted core |
-| Model INL / SINAD at 1.62 V, LSB / dB | at most 1.5 / at least 50 | 0.432 / 52.3 | 0.272 / 53.9 | 0.896 / 50.9 | model |
-| Model SFDR at 1.62 V, dB | at least 62 (stretch) | 65.3 | 66.2 | 60.3 | model (stretch missed at ff_hot) |
-| Model against transistors, mid-code step, LSB | at most 0.25 | 0.001 | 0.031 | 0.029 | model |
+| Power, continuous conversion, uW | at most 30 (stretch 15) | 27.6 | | | extracted core (stretch missed) |
+| Mid-code step after trim, LSB | 0.25 to 1.75 | 1.077 | 1.269 | 1.232 | extracted core |
+| Whole circuit, eight codes against their line, LSB | at most 2.5 | 0.044 | 0.130 | 0.198 | extracted core |
+| Held mid-code step, successor 0 against 1023, LSB | at most 0.25 | 0.0011 | 0.0003 | 0.0010 | extracted core |
+| Model INL / SINAD at 1.62 V, LSB / dB | at most 1.5 / at least 50 | 0.074 / 53.4 | 0.152 / 54.8 | 0.377 / 52.1 | model |
+| Model SFDR at 1.62 V, dB | at least 62 (stretch) | 68.1 | 68.2 | 68.1 | model |
+| Model against transistors, mid-code step, LSB | at most 0.25 | 0.006 | 0.031 | 0.008 | model |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL in Icarus |
 | Routed logic: setup slack, hold slack (ns), violations | at least 0, 0; 0 | 4.39, 0.17; 0 | | | stock OpenROAD flow |
 
-The same run gave at least 76.1 dB of loop gain for the first follower and 74.4 dB for the second at the three corners (loop_gain_first_follower, loop_gain_second_follower). The chain's offset at mid-supply is in doc/datasheet.md.
+The same run gave at least 74.8 dB of loop gain for the first follower and 74.2 dB for the second at the three corners, each read at four levels across the range (loop_gain_first_follower, loop_gain_second_follower). The first follower draws 6.03, 4.04 and 8.18 uA and the second 5.95, 3.90 and 8.02 uA at tt, ss_cold and ff_hot (chain bench, average over its 16 levels).
 
-The drawn core alone (signoff/redac_core.toml, same run): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched; the core is 184.9 x 132.4 um. The sampling switch's outer PMOS is now lvt 0.84/1.0, and a non-overlap generator of kit cells on VDDA gives the middle-node drive its own phases.
+The drawn core alone (signoff/redac_core.toml, same run): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched; the core is 185.8 x 132.4 um. The sampling switch's outer gates open one delay cell after its inner gates, and half-size dummies on the middle node take back the outer gate's charge, so the held level no longer jumps at the top of the range. Both followers are class-AB with eight unit output fingers against one stack finger, self-cascoded mirrors, and each output gate's own Miller capacitor and zero resistor.
 
-Planted faults, each a patch applied to a copy and each caught: the bias start-up kick on the wrong node (start-up row), the followers' input pair drawn from the regular NMOS instead of the native one (model INL), the sampling switch's dummies drawn at full width (LVS of the core), and the search keeping a bit when q is positive (logic bench).
+Planted faults, each a patch applied to a copy and each caught: the bias start-up kick on the wrong node (start-up row), the followers' input pair drawn from the regular NMOS instead of the native one (model INL), the sampling switch's inner dummies drawn at the inner gate's full width (LVS of the core), and the search keeping a bit when q is positive (logic bench).
 
 Known weaknesses, on the pending list unless said otherwise:
-- The second follower has 57.9 deg of phase margin at one crossing (ss devices, res and cap low, -40 C, 1.62 V) and 60.5 deg at another (stability bench at the crossings, extracted core); make crossings has not been rerun on this design, so doc/crossings.md still shows the earlier run.
-- The second follower draws 4.54 uA at tt against the 4 uA of its budget, after it was made faster for the held-output rows (not on the pending list; the power row is met).
-- The bank's span cannot leave 5% free at both RC extremes once Magic's double-counted MIM overlap (about 132 fF on the fixed capacitor, a tool artifact) is taken out: the search picks 3891 and 151 at the two extremes on the extraction, and about 102.6% of the bank would be needed without the overlap (an estimate). The bank needs about 10% more span.
-- The comparator bench's integrated input noise (1.1 to 2.4 mV rms) and the model's own .noise deck (64 to 168 uV rms) disagree, so the model's wrong-sign rate is not yet trusted. The model's held noise (711 uV rms at tt) is still taken over the followers' whole bands.
+- The bank's span cannot leave 5% free at both RC extremes once Magic's double-counted MIM overlap (about 132 fF on the fixed capacitor, a tool artifact) is taken out: the search picks 3893 and 151 at the two extremes on the extraction, and about 102.6% of the bank would be needed without the overlap (an estimate). The bank needs about 10% more span.
+- The second follower's phase margin at the crossing with ss devices, res and cap low, -40 C and 1.62 V is 60.4 deg (doc/crossings.md), against 73.4 at the least of the three corners: its degenerated first stage's crossover rises with 1/RC, and larger Miller capacitors or zeros slow vout's settling at ss and 85 C (not on the pending list; the row is met).
+- The comparator bench's integrated input noise (1.1 to 2.4 mV rms) and the model's own .noise deck (64 to 168 uV rms) disagree, so the model's wrong-sign rate is not yet trusted. The model's held noise is still taken over the followers' whole bands.
 - A calibration leaves vout unrefreshed for its whole search, and a reset clears the bank at once; the recalibration with live refreshes is not built yet.
 - res_high_po drifts about 500 ppm/C, so the mid-code step moves about 0.35 LSB per degree after a calibration.
 - The whole calibration search on the transistors with the logic (`make calibration`) takes about 75 CPU-minutes per 250 us of simulated time, so no run has finished; doc/calibration.md records where the three corners' runs stood.
@@ -68,28 +70,28 @@ Known weaknesses, on the pending list unless said otherwise:
 
 | Bench | What it runs | Corners | CPU-minutes in the run above |
 |---|---|---|---|
-| function | Trim search on the whole analog IP at a 10 ns step (a code-0 frame, then 511, 512 and 513 per step), then the whole circuit with its logic through d_cosim at the chosen trim at a 5 ns step, each held level read a quarter period before the switch closes again, after a code 0 and before a code 0 or 1023 | all | 26.9 (8.7 to 9.2 a corner) |
-| calsign | Bit period detuned to +0.4 and -0.4 LSB of mid-code error, then one calibration step with the sink, comparator and counting | all | 11.4 |
-| chain | 16 held levels through both followers, settling and history cases | all, 10 mismatch samples at tt, and 1.62 V | 11.5 |
-| held | vout over each hold at 0.2 V, 1.3 V and VDD - 0.3 V, each after 1023, 0 and 511 and before 0, 511 and 1023, through the real driver | all at 85 C, and at 1.62 and 1.98 V | 8.5 |
-| droop | Holds at 0.2 V, 1.3 V and VDD - 0.3 V over 10 us at 85 C while the next conversions run, the worse of hold node and vout | all, and 10 mismatch samples at tt | 4.0 |
-| range | Codes 0, 1, 1022 and 1023 held, and an in-range code after each end | all, each at its calibrated trim | 6.2 |
-| switch_leak | The sampling switch's outer-gate leakage into the middle node in hold, buf 12 mV inside either rail | all at 85 C, 1.62 and 1.98 V | 1.5 |
-| phases | The gap between the switch gates and the middle-node drive on both edges | all | 0.3 |
+| function | Trim search on the whole analog IP at a 10 ns step (a code-0 frame, then 511, 512 and 513 per step), then the whole circuit with its logic through d_cosim at the chosen trim at a 5 ns step, each held level read a quarter period before the switch closes again, after a code 0 and before a code 0 or 1023 | all | 27.1 (three corners) |
+| calsign | Bit period detuned to +0.4 and -0.4 LSB of mid-code error, then one calibration step with the sink, comparator and counting | all | 14.5 |
+| chain | 16 held levels through both followers, settling and history cases; prints the chain's offset at each level | all, 10 mismatch samples at tt, and 1.62 V | 16.3 |
+| held | vout over each hold at 0.2 V, 1.3 V and VDD - 0.3 V, each after 1023, 0 and 511 and before 0, 511 and 1023, through the real driver | all at 85 C, and at 1.62 and 1.98 V | 8.2 |
+| droop | Holds at 0.2 V, 1.3 V and VDD - 0.3 V over 10 us at 85 C while the next conversions run, the worse of hold node and vout | all, and 10 mismatch samples at tt | 5.1 |
+| range | Codes 0, 1, 1022 and 1023 held, and an in-range code after each end | all, each at its calibrated trim | 5.5 |
+| switch_leak | The sampling switch's outer-gate leakage into the middle node in hold, buf 12 mV inside either rail | all at 85 C, 1.62 and 1.98 V | 1.2 |
+| phases | The gap between the switch's inner and outer gates and the middle-node drive on both edges, and the outer gates' lag behind the inner ones at opening | all | 0.5 |
 | inject | vout's move for 15 nA stepped into the switch's middle node in hold | ff_hot at 1.62 and 1.98 V | 0.3 |
 | supply | Held output's rejection of VDDA ripple and its noise at vout with the switch open | all | 0.1 |
-| stability | Loop gain of each follower with its load across the input range, in track and hold | all | 0.3 |
+| stability | Loop gain of each follower with its load across the input range, in track and hold | all, and 10 mismatch samples at ff_hot | 1.7 |
 | startup | Bias reference with 1 us and 1 ms supply ramps | all | 0.1 |
-| power | Three frames of conversion with the logic as kit cells at transistor level, two measured | tt | 8.5 |
-| driver | T_del into the RC network and the released driver's leakage | all | 4.9 |
-| model | Error-and-noise model: bank weights and the node's resistance from small-signal runs of the node with the driver holding its end of R, time-constant scale, T_del, offset and bit errors from one 14-frame conversion at the first search's trim, chain transfer from 21 forced node levels, comparator and .noise; then the search, the agreement check at the corner's own supply and the 0.8 kHz sine at 1.62 V | all, at 1.62 V and at each corner's supply | 14.5 (2.0 to 2.7 a variant, six runs) |
-| logic | RTL benches in Icarus: the sequencer and 21 whole searches around a behavioural node, and the reset test | one | 0.2 |
-| flow | The stock OpenROAD flow on the logic for sky130hd, slow and fast Liberty corners | one | 4.7 |
+| power | Three frames of conversion with the logic as kit cells at transistor level, two measured | tt | 8.2 |
+| driver | T_del into the RC network and the released driver's leakage | all | 3.5 |
+| model | Error-and-noise model: bank weights and the node's resistance from small-signal runs of the node with the driver holding its end of R, time-constant scale, T_del, offset and bit errors from one 14-frame conversion at the first search's trim, chain transfer from 21 forced node levels, comparator and .noise; then the search, the agreement check at the corner's own supply and the 0.8 kHz sine at 1.62 V | all, at 1.62 V and at each corner's supply | 16.2 (six runs) |
+| logic | RTL benches in Icarus: the sequencer and 21 whole searches around a behavioural node, and the reset test | one | 0.3 |
+| flow | The stock OpenROAD flow on the logic for sky130hd, slow and fast Liberty corners | one | 4.6 |
 | calibration | The whole calibration search on the transistors with the logic, make calibration only | tt, ss_cold, ff_hot | about a day each |
-| core | The core alone: hold droop at 85 C, and the node's capacitance with the bank all off and all on (signoff/redac_core.toml) | all, at 85 C | 0.4 (signoff/redac_core.toml) |
+| core | The core alone: hold droop at 85 C, and the node's capacitance with the bank all off and all on (signoff/redac_core.toml) | all, at 85 C | 0.6 (signoff/redac_core.toml) |
 | comparator | Trip point, input capacitance, delay and noise of the comparator alone (no row uses it) | on request | |
 
-The CI log prints signoff/pending, each bench's CPU, each configuration's total and the grand total. In the run above the planted faults took 5.4 CPU-minutes (follower_pair_not_native, caught by model_inl at tt), 0.3 (search_sign_swapped) and 0.1 (bias_kick_on_nbias).
+The CI log prints signoff/pending, each bench's CPU, each configuration's total and the grand total. In the run above the planted faults took 6.6 CPU-minutes (follower_pair_not_native, caught by model_inl at tt), 0.3 (search_sign_swapped), 0.1 (bias_kick_on_nbias) and 0.1 (sample_dummies_full_size).
 
 ## Use
 

@@ -68,4 +68,5 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Mid-code step at the finer step.** With the whole circuit and the chosen trim's node levels at 5 ns in place of 10 ns, the held mid-code step moved from 1.095 to 1.074 LSB at tt, 1.284 to 1.260 at ss_cold and 1.327 to 1.305 at ff_hot, and the node's own step from 1.121 to 1.099, 1.369 to 1.359 and 1.389 to 1.353 (function bench through signoff sim, old bench against new, same design and trims). The 10 ns step read both steps about 0.02 LSB wide.
 - **Chain bend at the top of the range.** The class-AB revision left the chain's error at 0.370, 0.256 and 0.595 LSB, its offset rising about 3 mV above 1.0 V at ff_hot. Split level by level on a schematic core, the two followers' offsets stayed within 0.3 mV of flat, while the held level jumped 2.3 mV up at the top of the range as the switch opened. The outer and inner gates opened together, and the outer PMOS (0.84/1 um, long for leakage) threw its channel charge on the middle node, a 0.48 V spike at ff_hot, part of which reached the hold capacitor through the closing inner PMOS. The outer gates now open one delay cell after the inner ones, half-size dummies on the middle node take back the outer gate's charge, and the inner dummies are 0.5 um wide for the 0.6 share of the inner gate's charge that reaches the hold capacitor. Chain error 0.055, 0.086 and 0.114 LSB at tt, ss_cold and ff_hot (chain bench through signoff sim, extracted core, followers before their revision).
 - **Inner switch at the least width.** An inner gate of 0.42 um with longer channels, sized against full-width dummies, left the hold capacitor 0.6 mV short at the end of the track window near mid-supply at ss_cold, where both of its devices are barely on (chain error 0.30 LSB, schematic core). The inner gate stays 0.84 um.
-- **Follower phase margin, attempts.** At ff_hot, first and second follower, phase margin and least loop gain (stability bench on dev decks, extracted core of the old switch): unit-finger class-AB stacks at about 0.32 uA gave 67.8 and 76.3 deg but 71.3 and 69.6 dB, because the output stage's gain fell from 43 to 28 dB at the top of the range, where the idle PMOS keeps only 0.3 V, and more idle current made it worse; output devices at L = 3 and 1.5 um, 60.3 and 62.7 deg with 69.2 and 69.3 dB; cascodes at L = 4, 70.4 and 70.0 deg with 69.6 and 69.5 dB; wider output devices, no gain, because o1p rose and the cascode lost its drop; self-cascoded mirrors, 3 to 5 dB more but 60 to 64 deg on the first follower; the same with about 25% more Miller capacitance on each follower, 75.9 and 80.4 deg with 74.8 and 74.5 dB, and at least 67.7 deg at the six crossings (stability bench through signoff sim). The power row rose from 24.0 to 26.4 uW at tt.
+- **Follower phase margin, attempts.** At ff_hot, first and second follower, phase margin and least loop gain (stability bench on dev decks, extracted core of the old switch): unit-finger class-AB stacks at about 0.32 uA gave 67.8 and 76.3 deg but 71.3 and 69.6 dB, because the output stage's gain fell from 43 to 28 dB at the top of the range, where the idle PMOS keeps only 0.3 V, and more idle current made it worse; output devices at L = 3 and 1.5 um, 60.3 and 62.7 deg with 69.2 and 69.3 dB; cascodes at L = 4, 70.4 and 70.0 deg with 69.6 and 69.5 dB; wider output devices, no gain, because o1p rose and the cascode lost its drop; self-cascoded mirrors, 3 to 5 dB more but 60 to 64 deg on the first follower; the same with about 25% more Miller capacitance on each follower, 75.9 and 80.4 deg with 74.8 and 74.5 dB, and at least 67.7 deg at the six crossings (stability bench through signoff sim), but the second follower then settled too slowly within its hold (next entry).
+- **Second follower's tail after the margin fix.** With 180 and 200 fF Miller capacitors and the 0.8 and 0.6 Mohm zeros, a full-range step still moved vout 1.2 LSB over its hold at ss devices and 85 C (1.7 LSB at 1.98 V), and codes 118 and 884 after an end code came 3.5 LSB off at ss_cold's trim (held and range benches, clean-clone CI run of the design before this one). The larger capacitors had moved the zeros down to the pole-zero doublet that an earlier version also met. The zeros and capacitors trade against the margin at the crossing with ss devices, res and cap low, -40 C and 1.62 V, where the degenerated first stage's crossover rises with 1/RC: (1) 128 and 145 fF, 0.8 and 0.6 Mohm, 3.5/8 stack: held 0.072 LSB, crossing 55.1 deg; (2) 145 and 162 fF, 0.66 and 0.50 Mohm: 0.097 LSB, 59.0 deg; (3) 162 and 180 fF, 0.59 and 0.45 Mohm: 0.212 LSB, 62.3 deg, and 0.34 LSB with a 4/8 stack, whose higher idle current slowed the tail further; (4) 162 and 180 fF, 0.52 and 0.39 Mohm, 3.5/8 stack: 0.092 LSB (0.166 at 1.98 V), 60.4 deg, which the design keeps (held bench at ss_cold and stability bench at the crossing, through signoff sim).
