@@ -30,29 +30,29 @@ A run that gave no figure says so.
 | driver | ff_rc_high_hot | Driver pull-low before release, at least four times the resistor's distributed settling (transistors) | at least 14 | 26.1 | ns | met on the schematic |
 | driver | ff_rc_high_hot | Released driver's leakage into the RC node, output at 0.2 V and VDD - 0.3 V (transistors) | at most 0.5 | 0.02795 | nA | met on the schematic |
 | stability | ss_cold_high_supply | Phase margin of the first follower with its sampling switch and hold capacitor load (transistors) | at least 60 | 80.97 | deg | met on the schematic |
-| stability | ss_cold_high_supply | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 86 | deg | met on the schematic |
+| stability | ss_cold_high_supply | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 80.18 | deg | met on the schematic |
 | stability | ss_cold_high_supply | First follower's loop gain at 10 Hz with its sampling switch and hold capacitor load, across the input range in track and hold (transistors) | at least 70 | 95.92 | dB | met on the schematic |
-| stability | ss_cold_high_supply | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 88 | dB | met on the schematic |
+| stability | ss_cold_high_supply | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 87.89 | dB | met on the schematic |
 | stability | ff_hot_low_supply | Phase margin of the first follower with its sampling switch and hold capacitor load (transistors) | at least 60 | 76.61 | deg | met on the schematic |
-| stability | ff_hot_low_supply | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 78.82 | deg | met on the schematic |
+| stability | ff_hot_low_supply | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 73.42 | deg | met on the schematic |
 | stability | ff_hot_low_supply | First follower's loop gain at 10 Hz with its sampling switch and hold capacitor load, across the input range in track and hold (transistors) | at least 70 | 74.69 | dB | met on the schematic |
-| stability | ff_hot_low_supply | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 75.09 | dB | met on the schematic |
+| stability | ff_hot_low_supply | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 75.13 | dB | met on the schematic |
 | stability | ss_rc_low_cold | Phase margin of the first follower with its sampling switch and hold capacitor load (transistors) | at least 60 | 69.11 | deg | met on the schematic |
-| stability | ss_rc_low_cold | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 67.68 | deg | met on the schematic |
+| stability | ss_rc_low_cold | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 60.38 | deg | met on the schematic |
 | stability | ss_rc_low_cold | First follower's loop gain at 10 Hz with its sampling switch and hold capacitor load, across the input range in track and hold (transistors) | at least 70 | 94.79 | dB | met on the schematic |
-| stability | ss_rc_low_cold | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 87.26 | dB | met on the schematic |
+| stability | ss_rc_low_cold | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 86.95 | dB | met on the schematic |
 | stability | ss_rc_low_hot | Phase margin of the first follower with its sampling switch and hold capacitor load (transistors) | at least 60 | 74.38 | deg | met on the schematic |
-| stability | ss_rc_low_hot | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 74.63 | deg | met on the schematic |
+| stability | ss_rc_low_hot | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 69.72 | deg | met on the schematic |
 | stability | ss_rc_low_hot | First follower's loop gain at 10 Hz with its sampling switch and hold capacitor load, across the input range in track and hold (transistors) | at least 70 | 85.18 | dB | met on the schematic |
-| stability | ss_rc_low_hot | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 81.47 | dB | met on the schematic |
-| stability | ff_rc_high_cold | Phase margin of the first follower with its sampling switch and hold capacitor load (transistors) | at least 60 | 80.1 | deg | met on the schematic |
-| stability | ff_rc_high_cold | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 89.82 | deg | met on the schematic |
+| stability | ss_rc_low_hot | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 80.05 | dB | met on the schematic |
+| stability | ff_rc_high_cold | Phase margin of the first follower with its sampling switch and hold capacitor load (transistors) | at least 60 | 80.09 | deg | met on the schematic |
+| stability | ff_rc_high_cold | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 83.29 | deg | met on the schematic |
 | stability | ff_rc_high_cold | First follower's loop gain at 10 Hz with its sampling switch and hold capacitor load, across the input range in track and hold (transistors) | at least 70 | 93.45 | dB | met on the schematic |
-| stability | ff_rc_high_cold | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 86.99 | dB | met on the schematic |
+| stability | ff_rc_high_cold | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 86.94 | dB | met on the schematic |
 | stability | ff_rc_high_hot | Phase margin of the first follower with its sampling switch and hold capacitor load (transistors) | at least 60 | 86.66 | deg | met on the schematic |
-| stability | ff_rc_high_hot | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 89.85 | deg | met on the schematic |
+| stability | ff_rc_high_hot | Phase margin of the second follower with the rated output load (transistors) | at least 60 | 83.58 | deg | met on the schematic |
 | stability | ff_rc_high_hot | First follower's loop gain at 10 Hz with its sampling switch and hold capacitor load, across the input range in track and hold (transistors) | at least 70 | 77.05 | dB | met on the schematic |
-| stability | ff_rc_high_hot | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 76.78 | dB | met on the schematic |
+| stability | ff_rc_high_hot | Second follower's loop gain at 10 Hz with the rated output load, across the input range (transistors) | at least 70 | 76.91 | dB | met on the schematic |
 | startup | ss_cold_high_supply | Bias reference within 1% of its final current after the supply ramp ends (transistors) | at most 20 | 2.529 | us | met on the schematic |
 | startup | ff_hot_low_supply | Bias reference within 1% of its final current after the supply ramp ends (transistors) | at most 20 | 2.367 | us | met on the schematic |
 | startup | ss_rc_low_cold | Bias reference within 1% of its final current after the supply ramp ends (transistors) | at most 20 | 4.003 | us | met on the schematic |
@@ -60,35 +60,35 @@ A run that gave no figure says so.
 | startup | ff_rc_high_cold | Bias reference within 1% of its final current after the supply ramp ends (transistors) | at most 20 | 2.536 | us | met on the schematic |
 | startup | ff_rc_high_hot | Bias reference within 1% of its final current after the supply ramp ends (transistors) | at most 20 | 2.688 | us | met on the schematic |
 | droop | ss_cold_high_supply | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.09464 | LSB | met on the schematic |
-| droop | ff_hot_low_supply | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.1106 | LSB | met on the schematic |
+| droop | ff_hot_low_supply | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.1113 | LSB | met on the schematic |
 | droop | ss_rc_low_cold | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.115 | LSB | met on the schematic |
 | droop | ss_rc_low_hot | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.115 | LSB | met on the schematic |
-| droop | ff_rc_high_cold | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.08999 | LSB | met on the schematic |
-| droop | ff_rc_high_hot | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.08999 | LSB | met on the schematic |
-| chain | ss_cold_high_supply | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.06515 | LSB | met on the schematic |
-| chain | ss_cold_high_supply | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.03103 | LSB | met on the schematic |
-| chain | ss_cold_high_supply | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06671 | LSB | met on the schematic |
-| chain | ss_cold_high_supply | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.05752 | LSB | met on the schematic |
-| chain | ff_hot_low_supply | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.09552 | LSB | met on the schematic |
-| chain | ff_hot_low_supply | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.001138 | LSB | met on the schematic |
-| chain | ff_hot_low_supply | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.067 | LSB | met on the schematic |
-| chain | ff_hot_low_supply | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.067 | LSB | met on the schematic |
-| chain | ss_rc_low_cold | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.09349 | LSB | met on the schematic |
-| chain | ss_rc_low_cold | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.0003793 | LSB | met on the schematic |
-| chain | ss_rc_low_cold | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
-| chain | ss_rc_low_cold | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
-| chain | ss_rc_low_hot | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.07023 | LSB | met on the schematic |
-| chain | ss_rc_low_hot | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.0009482 | LSB | met on the schematic |
+| droop | ff_rc_high_cold | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.09051 | LSB | met on the schematic |
+| droop | ff_rc_high_hot | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.09051 | LSB | met on the schematic |
+| chain | ss_cold_high_supply | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.06578 | LSB | met on the schematic |
+| chain | ss_cold_high_supply | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.02994 | LSB | met on the schematic |
+| chain | ss_cold_high_supply | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06982 | LSB | met on the schematic |
+| chain | ss_cold_high_supply | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.0689 | LSB | met on the schematic |
+| chain | ff_hot_low_supply | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.09129 | LSB | met on the schematic |
+| chain | ff_hot_low_supply | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.001201 | LSB | met on the schematic |
+| chain | ff_hot_low_supply | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
+| chain | ff_hot_low_supply | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
+| chain | ss_rc_low_cold | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.09381 | LSB | met on the schematic |
+| chain | ss_rc_low_cold | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.0005057 | LSB | met on the schematic |
+| chain | ss_rc_low_cold | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06574 | LSB | met on the schematic |
+| chain | ss_rc_low_cold | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06574 | LSB | met on the schematic |
+| chain | ss_rc_low_hot | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.07043 | LSB | met on the schematic |
+| chain | ss_rc_low_hot | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.001011 | LSB | met on the schematic |
 | chain | ss_rc_low_hot | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
 | chain | ss_rc_low_hot | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
-| chain | ff_rc_high_cold | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.07416 | LSB | met on the schematic |
-| chain | ff_rc_high_cold | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.03791 | LSB | met on the schematic |
-| chain | ff_rc_high_cold | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06258 | LSB | met on the schematic |
-| chain | ff_rc_high_cold | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.05626 | LSB | met on the schematic |
-| chain | ff_rc_high_hot | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.1201 | LSB | met on the schematic |
-| chain | ff_rc_high_hot | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.05725 | LSB | met on the schematic |
-| chain | ff_rc_high_hot | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.08275 | LSB | met on the schematic |
-| chain | ff_rc_high_hot | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.08344 | LSB | met on the schematic |
+| chain | ff_rc_high_cold | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.07439 | LSB | met on the schematic |
+| chain | ff_rc_high_cold | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.03527 | LSB | met on the schematic |
+| chain | ff_rc_high_cold | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06723 | LSB | met on the schematic |
+| chain | ff_rc_high_cold | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06764 | LSB | met on the schematic |
+| chain | ff_rc_high_hot | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.1177 | LSB | met on the schematic |
+| chain | ff_rc_high_hot | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.0572 | LSB | met on the schematic |
+| chain | ff_rc_high_hot | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.08792 | LSB | met on the schematic |
+| chain | ff_rc_high_hot | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.0866 | LSB | met on the schematic |
 | calsign | ss_cold_high_supply | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 9 | counts | met on the schematic |
 | calsign | ss_cold_high_supply | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 99.52 | mV | met on the schematic |
 | calsign | ss_cold_high_supply | Shortest calibration discharge near the target (transistors) | at least 10 | 68.06 | us | met on the schematic |
@@ -98,7 +98,7 @@ A run that gave no figure says so.
 | calsign | ff_hot_low_supply | Shortest calibration discharge near the target (transistors) | at least 10 | 18.94 | us | met on the schematic |
 | calsign | ff_hot_low_supply | Longest calibration discharge near the target (transistors) | at most 80 | 20.45 | us | met on the schematic |
 | calsign | ss_rc_low_cold | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 7 | counts | met on the schematic |
-| calsign | ss_rc_low_cold | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 57.28 | mV | met on the schematic |
+| calsign | ss_rc_low_cold | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 57.29 | mV | met on the schematic |
 | calsign | ss_rc_low_cold | Shortest calibration discharge near the target (transistors) | at least 10 | 43.47 | us | met on the schematic |
 | calsign | ss_rc_low_cold | Longest calibration discharge near the target (transistors) | at most 80 | 46.06 | us | met on the schematic |
 | calsign | ss_rc_low_hot | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 4 | counts | met on the schematic |
@@ -113,18 +113,18 @@ A run that gave no figure says so.
 | calsign | ff_rc_high_hot | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 78.47 | mV | met on the schematic |
 | calsign | ff_rc_high_hot | Shortest calibration discharge near the target (transistors) | at least 10 | 30.29 | us | met on the schematic |
 | calsign | ff_rc_high_hot | Longest calibration discharge near the target (transistors) | at most 80 | 31.98 | us | met on the schematic |
-| function | ss_rc_low_cold | Mid-code step V(512) - V(511) after trim, at the code the search selects (extracted transistors) | at least 0.25, at most 1.75 | 0.9585 | LSB | met on the schematic |
-| function | ss_rc_low_cold | Whole circuit, held output of eight codes against their endpoint line (transistors, typical corner) | at most 2.5 | 0.2236 | LSB | met on the schematic |
-| function | ss_rc_low_cold | Whole circuit, held output of eight codes against their endpoint line (transistors, every corner) | at most 2.5 | 0.2236 | LSB | met on the schematic |
-| function | ss_rc_low_cold | Whole circuit's held mid-code step against the node's own step at the trim that the search chose (transistors) | at most 0.25 | 0.02083 | LSB | met on the schematic |
-| function | ss_rc_low_cold | Whole circuit's held mid-code step with the next code 0 against with the next code 1023, each level read late in its hold (transistors) | at most 0.25 | 0.0001068 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Mid-code step V(512) - V(511) after trim, at the code the search selects (extracted transistors) | at least 0.25, at most 1.75 | 1.48 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Whole circuit, held output of eight codes against their endpoint line (transistors, typical corner) | at most 2.5 | 0.2555 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Whole circuit, held output of eight codes against their endpoint line (transistors, every corner) | at most 2.5 | 0.2555 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Whole circuit's held mid-code step against the node's own step at the trim that the search chose (transistors) | at most 0.25 | 0.03196 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Whole circuit's held mid-code step with the next code 0 against with the next code 1023, each level read late in its hold (transistors) | at most 0.25 | 0.001754 | LSB | met on the schematic |
+| function | ss_rc_low_cold | Mid-code step V(512) - V(511) after trim, at the code the search selects (extracted transistors) | at least 0.25, at most 1.75 | 0.9566 | LSB | met on the schematic |
+| function | ss_rc_low_cold | Whole circuit, held output of eight codes against their endpoint line (transistors, typical corner) | at most 2.5 | 0.2241 | LSB | met on the schematic |
+| function | ss_rc_low_cold | Whole circuit, held output of eight codes against their endpoint line (transistors, every corner) | at most 2.5 | 0.2241 | LSB | met on the schematic |
+| function | ss_rc_low_cold | Whole circuit's held mid-code step against the node's own step at the trim that the search chose (transistors) | at most 0.25 | 0.0263 | LSB | met on the schematic |
+| function | ss_rc_low_cold | Whole circuit's held mid-code step with the next code 0 against with the next code 1023, each level read late in its hold (transistors) | at most 0.25 | 0.001731 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Mid-code step V(512) - V(511) after trim, at the code the search selects (extracted transistors) | at least 0.25, at most 1.75 | 1.479 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Whole circuit, held output of eight codes against their endpoint line (transistors, typical corner) | at most 2.5 | 0.2613 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Whole circuit, held output of eight codes against their endpoint line (transistors, every corner) | at most 2.5 | 0.2613 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Whole circuit's held mid-code step against the node's own step at the trim that the search chose (transistors) | at most 0.25 | 0.03408 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Whole circuit's held mid-code step with the next code 0 against with the next code 1023, each level read late in its hold (transistors) | at most 0.25 | 0.0008497 | LSB | met on the schematic |
 | droop | ss_cold, VDDD 50 mV under VDDA | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.09165 | LSB | met on the schematic |
-| droop | ff_hot, VDDD 50 mV under VDDA | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.1133 | LSB | met on the schematic |
+| droop | ff_hot, VDDD 50 mV under VDDA | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.1138 | LSB | met on the schematic |
 
 ## Bank headroom
 
