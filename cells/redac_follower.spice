@@ -22,8 +22,8 @@
 .param rzp_l={rated_load ? 420 : 300}
 .param tail_w={4*tail_n}
 .param fold_w={4*fold_n}
-.param stack_w={rated_load ? 3.5 : 3.5}
-.param top_w={rated_load ? 4 : 4}
+.param stack_w=3.5
+.param top_w=4
 .param top_l={rated_load ? 1 : 0.5}
 .param casc_w={rated_load ? 8 : 4}
 

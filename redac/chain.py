@@ -16,13 +16,22 @@ MIDDLE_V = 1.0
 
 def measure(path, vdd):
     """Figures of one chain run: worst best-line error and worst settling, both in LSB of vdd/1024."""
+    return evaluate(*read_levels(path), vdd)
+
+
+def read_levels(path):
+    """Node, held vout and settling error of the 16 levels in one chain table."""
+    _, node, vout, settle = read_table(path, 3)
+    if len(node) != LEVELS:
+        raise SimulationError(f"{path}: {len(node)} levels, not {LEVELS}")
+    return node, vout, settle
+
+
+def evaluate(node, vout, settle, vdd):
     vdd = float(vdd)
     if not vdd > 0:
         raise ValueError(f"supply {vdd} V is not positive")
     lsb = vdd / 1024
-    _, node, vout, settle = read_table(path, 3)
-    if len(node) != LEVELS:
-        raise SimulationError(f"{path}: {len(node)} levels, not {LEVELS}")
     error = best_line_error(node, vout)
     gain, offset = np.polyfit(node, vout, 1)
     level, shift = offsets(node, vout)
@@ -54,8 +63,8 @@ def main():
         print(f"chain: {missing.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        figures = measure(folder / TABLE, vdd)
-        _, node, vout, _ = read_table(folder / TABLE, 3)
+        node, vout, settle = read_levels(folder / TABLE)
+        figures = evaluate(node, vout, settle, vdd)
     except (OSError, ValueError, SimulationError) as failure:
         print(f"chain: {failure}", file=sys.stderr)
         return 1
