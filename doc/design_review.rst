@@ -311,7 +311,7 @@ Review of the held-output design
      - The second follower has 62.7 deg at ff_hot without mismatch, 56.8 to 66.2 deg over 20 mismatch samples there, and 57.9 deg at the crossing with ss devices, res and cap low, -40 C and 1.62 V; its class-AB idle current rests on 0.42 um diodes in other model bins than the output devices
      - A
      - At least 65 deg at every corner without mismatch, and class-AB diodes built from the output devices' own unit finger so that the idle ratio is a finger count
-     - pm_second_mismatch, the stability bench over 10 fixed-seed mismatch samples at ff_hot (at least 60 deg), and the stability bench at the six crossings (make crossings, doc/crossings.md). The followers' idle current is now eight output fingers against one stack finger, and both keep more than 65 deg at every corner (pm_first_follower, pm_second_follower). The second follower's least at the crossings is 60.4 deg, with ss devices, res and cap low, -40 C and 1.62 V, where its degenerated first stage's crossover rises with 1/RC
+     - pm_second_mismatch, the stability bench over 10 fixed-seed mismatch samples at ff_hot (at least 60 deg), and the stability bench at the six crossings (make crossings, doc/crossings.md). The followers' idle current is now eight output fingers against one stack finger, and both keep more than 65 deg at every corner (pm_first_follower, pm_second_follower). The second follower's least at the crossings is 60.4 deg (make crossings, extracted core, followers from schematics), with ss devices, res and cap low, -40 C and 1.62 V, where its degenerated first stage's crossover rises with 1/RC
    * - R39
      - Without the MIM overlap that Magic counts twice, the search at the low-RC crossing needs about 102.6% of the bank, so the trim runs out in silicon
      - A
