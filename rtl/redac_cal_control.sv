@@ -6,7 +6,7 @@ module redac_cal_control (
     input  logic [3:0]  period,
     input  logic        frame_start,
     input  logic        frame_cal,
-    input  logic        done,          // synchronised discharge done
+    input  logic        done_cal,      // discharge done, in the clk_cal domain
     input  logic        low_all,       // every count of the step under 16
     input  logic        cap_all,       // every count of the step capped
     input  logic        negative,      // sign of q, steady once the step's last discharge is done
@@ -40,6 +40,7 @@ module redac_cal_control (
     logic       closing;
     logic [9:0] watchdog;
     logic       start_seen;
+    logic       done;
 
     assign started = start && !start_seen && !busy;
     assign zero_request = busy && (stage == 3'd0 || stage == 3'd5);
@@ -121,12 +122,27 @@ module redac_cal_control (
         if (!rst_n) start_seen <= 1'b0;
         else        start_seen <= start;
 
+    // STATE CLOCK
+    // Every register below changes only while busy or on a start, so its clock stops while the controller is
+    // idle. power and request are low by the time busy falls, and they are in the enable as well so that this
+    // does not rest on the frame order.
+    logic active;
+    logic state_clock;
+
+    assign active = busy || started || power || request;
+
+    redac_clock_gate state_gate (.clk(clk), .enable(active), .gclk(state_clock));
+
+    // The done synchroniser keeps a stale value while idle. done is read only in a conversion frame, which
+    // comes after the code-0 frame that opens every calibration, so that value has long been flushed by then.
+    redac_sync #(.STAGES(2)) done_sync (.clk(state_clock), .rst_n(rst_n), .in(done_cal), .out(done));
+
     // STATE AND FLAGS
     // cal_done and cal_fail stay high until the next calibration starts. A timeout ends the step at once and
     // leaves the clk_cal domain in reset, but the saved code still waits for a code-0 frame like any trim change.
     logic result_fail;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge state_clock or negedge rst_n)
         if (!rst_n) begin
             busy        <= 1'b0;
             cal_done    <= 1'b0;
@@ -160,7 +176,7 @@ module redac_cal_control (
 
     // COMPARATOR POWER AND DISCHARGE REQUEST
     // The comparator wakes at release, one period ahead of the request that starts the sink.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge state_clock or negedge rst_n)
         if (!rst_n) begin
             power   <= 1'b0;
             request <= 1'b0;
@@ -170,7 +186,7 @@ module redac_cal_control (
         end
 
     // WATCHDOG
-    always_ff @(posedge clk)
+    always_ff @(posedge state_clock)
         if (busy && frame_cal && period == 4'd13) watchdog <= 10'd0;
         else if (waiting)                         watchdog <= watchdog + 10'd1;
 

@@ -23,7 +23,6 @@ module redac_logic (
     // CLK_BIT DOMAIN
     logic       rst_bit_n;
     logic       start;
-    logic       done_bit;
     logic [3:0] period;
     logic       frame_start;
     logic       frame_zero;
@@ -57,7 +56,6 @@ module redac_logic (
     redac_reset_sync reset_sync (.clk(clk_bit), .arst_n(rst_n), .rst_n(rst_bit_n));
 
     redac_sync #(.STAGES(2)) start_sync (.clk(clk_bit), .rst_n(rst_bit_n), .in(cal_start), .out(start));
-    redac_sync #(.STAGES(2)) done_sync (.clk(clk_bit), .rst_n(rst_bit_n), .in(done_cal), .out(done_bit));
 
     redac_sequencer sequencer (
         .clk(clk_bit), .rst_n(rst_bit_n), .code(code),
@@ -77,7 +75,7 @@ module redac_logic (
 
     redac_cal_control cal_control (
         .clk(clk_bit), .rst_n(rst_bit_n), .start(start), .period(period), .frame_start(frame_start),
-        .frame_cal(frame_cal), .done(done_bit), .low_all(low_all), .cap_all(cap_all),
+        .frame_cal(frame_cal), .done_cal(done_cal), .low_all(low_all), .cap_all(cap_all),
         .negative(negative), .trim_current(trim_current), .busy(cal_busy), .cal_done(cal_done),
         .cal_fail(cal_fail), .abort(abort), .request(request),
         .power(power), .zero_request(cal_zero), .cal_request(cal_request), .cal_code(cal_code), .hold(hold),

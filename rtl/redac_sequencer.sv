@@ -31,16 +31,20 @@ module redac_sequencer (
         else        gray <= next ^ (next >> 1);
 
     // FRAME REGISTER
+    // These registers load only as a frame starts, so their clock is gated by frame_start and needs no enable.
+    logic       frame_clock;
     logic [9:0] frame_code;
 
-    always_ff @(posedge clk)
-        if (frame_start) frame_code <= cal_request ? cal_code : zero_request ? 10'd0 : code;
+    redac_clock_gate frame_gate (.clk(clk), .enable(frame_start), .gclk(frame_clock));
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge frame_clock)
+        frame_code <= cal_request ? cal_code : zero_request ? 10'd0 : code;
+
+    always_ff @(posedge frame_clock or negedge rst_n)
         if (!rst_n) begin
             frame_zero <= 1'b1;
             frame_cal  <= 1'b0;
-        end else if (frame_start) begin
+        end else begin
             frame_zero <= zero_request && !cal_request;
             frame_cal  <= cal_request;
         end

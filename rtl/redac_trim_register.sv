@@ -25,11 +25,22 @@ module redac_trim_register (
     assign zero_request = capture || search_set || (pending && !apply);
     assign current = pending ? staged : trim_out;
 
-    always_ff @(posedge clk)
+    // CLOCK GATE
+    // Every register here changes only on a capture, on a search code or while a code waits (pending falls
+    // only on apply), so the clock stops once a staged code has reached the bank.
+    logic active;
+    logic trim_clock;
+
+    assign active = capture || search_set || pending;
+
+    redac_clock_gate trim_gate (.clk(clk), .enable(active), .gclk(trim_clock));
+
+    // REGISTERS
+    always_ff @(posedge trim_clock)
         if (search_set)   staged <= search_code;
         else if (capture) staged <= trim_in;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge trim_clock or negedge rst_n)
         if (!rst_n) begin
             trim_out <= 12'd0;
             pending  <= 1'b0;

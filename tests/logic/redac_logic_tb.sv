@@ -15,6 +15,7 @@ module redac_logic_tb;
     localparam int SET_CODE = 1;
     localparam int LOAD_TRIM = 2;
     localparam int START_CAL = 3;
+    localparam int HOLD_START = 4;
 
     localparam int NORMAL = 0;
     localparam int STUCK_HIGH = 1;
@@ -167,6 +168,10 @@ module redac_logic_tb;
                         cal_start = 1'b0;
                     end
                 join_none
+            end
+            HOLD_START: begin
+                cal_start = 1'b1;
+                start_time = $realtime;
             end
             default: ;
         endcase
@@ -452,6 +457,31 @@ module redac_logic_tb;
 
         calibration("stuck-high comparator", STUCK_HIGH, 0, 0, 0, 0, 600);
         calibration("stuck-low comparator", STUCK_LOW, 0, 0, 0, 0, 600);
+
+        // START HELD PAST THE END
+        // A start still high after its calibration ends begins no other, the flags stay, and a load still works.
+        case_name = "start held past the end";
+        comparator.mode = STUCK_HIGH;
+        comparator.index = 0;
+        frame_with(USER, 600, 1'b1, HOLD_START, 4, 0);
+        check(cal_busy === 1'b1, "cal_busy did not rise");
+        frame(ZERO, 0, 1'b1);
+        frame(CAL, 511, 1'b0);
+        frame(CAL, 512, 1'b0);
+        frame(CAL, 512, 1'b0);
+        frame(CAL, 513, 1'b0);
+        frame(ZERO, 0, 1'b0);
+        frame(USER, 600, 1'b0);
+        check(!busy_at_start && cal_fail && !cal_done, "flags after the held start's calibration");
+        frame(USER, 600, 1'b1);
+        frame_with(USER, 600, 1'b1, LOAD_TRIM, 5, 12'h0F0);
+        frame(ZERO, 0, 1'b1);
+        frame(USER, 600, 1'b0);
+        check(trim_out === 12'h0F0, "trim_out did not take a load made while the start was held");
+        check(!cal_busy && cal_fail && !cal_done, "the held start began another calibration");
+        cal_start = 1'b0;
+        frame(USER, 600, 1'b1);
+        check(!cal_busy && cal_fail, "flags after the start fell");
 
         // LOADS AND STARTS DURING A CALIBRATION ARE IGNORED
         case_name = "requests while busy";

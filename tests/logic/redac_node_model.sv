@@ -158,7 +158,9 @@ module redac_node_model (
                 -> arm;
             end
         end
-        if (sink_en !== 1'b1 && sinking) begin
+        // A reset drops drv_rel and sink_en in the same time step but in either order, so the pending trip is
+        // dropped as soon as either falls.
+        if (sinking && (sink_en !== 1'b1 || drv_rel !== 1'b1)) begin
             if (!tripped) capped++;
             disable waiter;
         end
