@@ -1,4 +1,4 @@
-* power: three frames of continuous conversion, the logic as kit cells, calibration idle
+* power: three frames of continuous conversion, the logic as extracted kit cells, calibration idle
 .include ../cells/redac_top.spice
 .include ../build/logic/redac_logic_gates.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -6,8 +6,8 @@
 .param vdd=1.8
 .param tbit=625n
 .param edge=1n
-* rst_n rises at 100 ns, and the first frame starts on the second or third clk_bit edge (0.94 or 1.56 us),
-* so the codes change near mid-frame either way
+* rst_n rises at 100 ns, and the reset synchroniser lets the first frame start on the third clk_bit edge, so
+* the code changes near mid-frame
 .param frame=10u
 .param change=6.25u
 
@@ -19,9 +19,12 @@ Vbench vbench 0 {vdd}
 * CLOCKS
 Vclk_bit bit_src 0 pulse(0 {vdd} {tbit/2} {edge} {edge} {tbit/2 - edge} {tbit})
 Xclk_bit bit_src 0 0 vbench vbench clk_bit sky130_fd_sc_hd__buf_2
-* clk_cal is held low. With calibration idle the gate inside the IP is closed, so its edges would reach
-* only the gate's clock pin, and at 16 MHz they would set the time step of the whole run.
-Vclk_cal cal_src 0 0
+* clk_cal runs, as it may while calibration is idle, in the second run below. In the first it starts after the
+* run's end, because its 16 MHz edges would set the time step of three whole frames. Its edges are offset from
+* clk_bit's, since the two clocks are not related.
+.param tcal=62.5n
+.param cal_delay=1
+Vclk_cal cal_src 0 pulse(0 {vdd} {cal_delay} {edge} {edge} {tcal/2 - edge} {tcal})
 Xclk_cal cal_src 0 0 vbench vbench clk_cal sky130_fd_sc_hd__buf_2
 
 * RESET
@@ -29,19 +32,19 @@ Vrst rst_src 0 pwl(0 0 100n 0 {100n + edge} {vdd})
 Xrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 
 * CODES
-* 512, 300 and 700 in frames 0 to 2, each changed mid-frame before the frame that takes it. Over an
-* ideal RC network, 300 and 700 draw on average the charge of all 1024 codes, to 0.1%.
-.param c1={change} c2={change + frame}
-Vcode0 s0 0 pwl(0 0 {c1} 0 {c1+edge} 0 {c2} 0 {c2+edge} 0)
-Vcode1 s1 0 pwl(0 0 {c1} 0 {c1+edge} 0 {c2} 0 {c2+edge} 0)
-Vcode2 s2 0 pwl(0 0 {c1} 0 {c1+edge} {vdd} {c2} {vdd} {c2+edge} {vdd})
-Vcode3 s3 0 pwl(0 0 {c1} 0 {c1+edge} {vdd} {c2} {vdd} {c2+edge} {vdd})
-Vcode4 s4 0 pwl(0 0 {c1} 0 {c1+edge} 0 {c2} 0 {c2+edge} {vdd})
-Vcode5 s5 0 pwl(0 0 {c1} 0 {c1+edge} {vdd} {c2} {vdd} {c2+edge} {vdd})
-Vcode6 s6 0 pwl(0 0 {c1} 0 {c1+edge} 0 {c2} 0 {c2+edge} 0)
-Vcode7 s7 0 pwl(0 0 {c1} 0 {c1+edge} 0 {c2} 0 {c2+edge} {vdd})
-Vcode8 s8 0 pwl(0 0 {c1} 0 {c1+edge} {vdd} {c2} {vdd} {c2+edge} 0)
-Vcode9 s9 0 pwl(0 {vdd} {c1} {vdd} {c1+edge} 0 {c2} 0 {c2+edge} {vdd})
+* 300 in frame 0, which starts on the third clk_bit edge (1.56 us), and 700 from mid-frame 0 on, so frame 1
+* takes it. Over an ideal RC network, 300 and 700 draw on average the charge of all 1024 codes, to 0.1%.
+.param c1={change}
+Vcode0 s0 0 pwl(0 0 {c1} 0 {c1+edge} 0)
+Vcode1 s1 0 pwl(0 0 {c1} 0 {c1+edge} 0)
+Vcode2 s2 0 pwl(0 {vdd} {c1} {vdd} {c1+edge} {vdd})
+Vcode3 s3 0 pwl(0 {vdd} {c1} {vdd} {c1+edge} {vdd})
+Vcode4 s4 0 pwl(0 0 {c1} 0 {c1+edge} {vdd})
+Vcode5 s5 0 pwl(0 {vdd} {c1} {vdd} {c1+edge} {vdd})
+Vcode6 s6 0 pwl(0 0 {c1} 0 {c1+edge} 0)
+Vcode7 s7 0 pwl(0 0 {c1} 0 {c1+edge} {vdd})
+Vcode8 s8 0 pwl(0 {vdd} {c1} {vdd} {c1+edge} 0)
+Vcode9 s9 0 pwl(0 0 {c1} 0 {c1+edge} {vdd})
 * about 2.3 kohm of source impedance per code line
 Xr0 s0 code0 0 sky130_fd_pr__res_high_po w=1.41 l=10
 Xr1 s1 code1 0 sky130_fd_pr__res_high_po w=1.41 l=10
@@ -68,21 +71,30 @@ Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 cvalid valid 0 20f
 
 * SUPPLY POWER
-* frames 1 and 2, from the first valid to the third, after frame 0 has set every node
-.csparam tstop={3*frame + 2u}
+* frames 0 and 1, from a frame before the first valid to the second
+.csparam tstop={2*frame + 2u}
 .csparam frame={frame}
 .csparam tbit={tbit}
 .csparam supply={vdd}
 .csparam half={vdd/2}
+* clk_cal's share: four clk_cal periods between two clk_bit edges early in frame 0, once with clk_cal held and
+* once with it running from a little before
+.csparam cal_from={3.5*tbit + 25n}
+.csparam cal_to={3.5*tbit + 25n + 4*tcal}
+.csparam cal_stop={4*tbit}
+.csparam cal_run_delay={3.5*tbit - 5*tcal + 7n}
 
-* About 5500 transistors of logic make each iteration slow, so this average takes KLU, device bypass
-* and a relaxed reltol in place of the reltol of 1e-4 that the linearity benches need. trtol stays at
-* its default: at 50 the flops' internal nodes are integrated loosely enough that frames lose periods.
-.option klu bypass=1 reltol=1e-3
+* About 5000 transistors of logic make each iteration slow, so this average takes KLU, device bypass
+* and a relaxed reltol in place of the reltol of 1e-4 that the linearity benches need. trtol is 1: with the
+* cells' junctions and wiring, at its default of 7 the flops' internal nodes were integrated loosely enough
+* that the period counter lost clk_bit edges.
+.option klu bypass=1 reltol=1e-3 trtol=1
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(valid)
+save i(vdda) i(vddd) v(valid) v(clk_cal)
+
+* CONVERSION, CLK_CAL HELD
 * With no tmax, ngspice caps the time step at tstep, so tstep sets the run time.
 tran 100n $&tstop
 
@@ -91,19 +103,39 @@ let tfirst = 0
 let tlast = 0
 let idda = 1
 let iddd = 1
+let iddd_held = 1
+let cal_held = 1
 meas tran tfirst when v(valid)=$&half rise=1
-meas tran tlast when v(valid)=$&half rise=3
-meas tran idda avg i(vdda) from=$&tfirst to=$&tlast
-meas tran iddd avg i(vddd) from=$&tfirst to=$&tlast
-* two frames of 16 periods each, as the logic ran them
-let frames_ok = abs(tlast - tfirst - 2 * $&frame) lt $&tbit / 4
-if frames_ok and tfirst gt 0 and idda lt 0 and iddd lt 0
+meas tran tlast when v(valid)=$&half rise=2
+let tstart = tfirst - $&frame
+meas tran idda avg i(vdda) from=$&tstart to=$&tlast
+meas tran iddd avg i(vddd) from=$&tstart to=$&tlast
+meas tran iddd_held avg i(vddd) from=$&cal_from to=$&cal_to
+meas tran cal_held avg v(clk_cal) from=$&cal_from to=$&cal_to
+* frame 1 of 16 periods, as the logic ran it, and frame 0 on the third clk_bit edge
+let frames_ok = abs(tlast - tfirst - $&frame) lt $&tbit / 4 and abs(tstart - 2.5 * $&tbit) lt $&tbit / 4
+let first_ok = frames_ok and idda lt 0 and iddd lt 0 and iddd_held lt 0 and cal_held lt 0.01
+
+* CLK_CAL RUNNING
+* The same start, so the logic does the same over the window and only clk_cal differs. The clock gate stays
+* closed, as calibration is idle, so its share adds to the whole conversion's.
+alterparam cal_delay=$&cal_run_delay
+reset
+tran 100n $&cal_stop
+let iddd_running = 1
+let cal_running = 0
+meas tran iddd_running avg i(vddd) from=$&cal_from to=$&cal_to
+meas tran cal_running avg v(clk_cal) from=$&cal_from to=$&cal_to
+let second_ok = iddd_running lt 0 and abs(cal_running / $&supply - 0.5) lt 0.05
+
+if first_ok and second_ok
   let vdda_uw = -idda * $&supply * 1e6
   let vddd_uw = -iddd * $&supply * 1e6
-  let power_uw = vdda_uw + vddd_uw
-  print vdda_uw vddd_uw power_uw
+  let cal_clock_uw = (iddd_held - iddd_running) * $&supply * 1e6
+  let power_uw = vdda_uw + vddd_uw + cal_clock_uw
+  print vdda_uw vddd_uw cal_clock_uw power_uw
 else
-  echo "error: frames not converted as expected, or a supply measure failed"
+  echo "error: frames not converted as expected, clk_cal not as set, or a supply measure failed"
 end
 rusage trantime tranpoints traniter
 .endc

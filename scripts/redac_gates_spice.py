@@ -198,7 +198,18 @@ def wrap(fields, first):
 
 
 # CONVERSION
-def convert(verilog_text, kit_pins, kit_outputs, port_order, subckt, title):
+def wire_loads(pin_nodes, port_outputs):
+    """Load count of each node: cell inputs on it, and one more where an output port leaves the block."""
+    loads = {}
+    for node, is_output in pin_nodes:
+        if not is_output:
+            loads[node] = loads.get(node, 0) + 1
+    for node in port_outputs:
+        loads[node] = loads.get(node, 0) + 1
+    return loads
+
+
+def convert(verilog_text, kit_pins, kit_outputs, port_order, subckt, title, wire_ff_per_load=None):
     module, ports, directions, wires, assigns, instances = parse_verilog(verilog_text)
     if module != subckt:
         raise NetlistError(f"the netlist holds {module}, not {subckt}")
@@ -259,6 +270,7 @@ def convert(verilog_text, kit_pins, kit_outputs, port_order, subckt, title):
     # Instances
     body = []
     driven = {}
+    pin_nodes = []
     instance_names = set()
     for cell, name, connections in instances:
         if not cell.startswith(CELL_PREFIX):
@@ -287,6 +299,7 @@ def convert(verilog_text, kit_pins, kit_outputs, port_order, subckt, title):
                 if net not in wires:
                     raise NetlistError(f"{name}.{pin} uses undeclared net {net}")
                 spice = node(net)
+                pin_nodes.append((spice, pin in outputs))
                 if pin in outputs:
                     if spice in driven:
                         raise NetlistError(f"{spice} is driven by {driven[spice]} and {name}")
@@ -306,6 +319,15 @@ def convert(verilog_text, kit_pins, kit_outputs, port_order, subckt, title):
     lines.extend(wrap(port_order, f".subckt {subckt}"))
     lines.append("")
     lines.extend(body)
+    if wire_ff_per_load is not None:
+        if not wire_ff_per_load > 0:
+            raise NetlistError("the wire estimate must be a positive capacitance per load")
+        port_outputs = [port_names[port] for port, direction in directions.items() if direction == "output"]
+        loads = wire_loads(pin_nodes, port_outputs)
+        lines.append("")
+        lines.append(f"* wire estimates, {wire_ff_per_load:g} fF per load")
+        for spice in sorted(loads):
+            lines.append(f"Cw_{spice} {spice} VSS {loads[spice] * wire_ff_per_load:.4g}f")
     lines.append(f".ends {subckt}")
     return "\n".join(lines) + "\n", len(instances)
 
@@ -319,6 +341,7 @@ def main(argv=None):
     parser.add_argument("--liberty", required=True)
     parser.add_argument("--subckt", default="redac_logic")
     parser.add_argument("--title", required=True, help="first line of the generated file")
+    parser.add_argument("--wire-ff-per-load", type=float, help="add a wire estimate to each net, in fF per load")
     args = parser.parse_args(argv)
 
     try:
@@ -332,7 +355,8 @@ def main(argv=None):
             kit_outputs = read_liberty_outputs(handle.read())
         if args.subckt not in reference:
             raise NetlistError(f"{args.reference} defines no {args.subckt}")
-        text, count = convert(verilog_text, kit_pins, kit_outputs, reference[args.subckt], args.subckt, args.title)
+        text, count = convert(verilog_text, kit_pins, kit_outputs, reference[args.subckt], args.subckt, args.title,
+                              args.wire_ff_per_load)
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

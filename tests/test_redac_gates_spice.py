@@ -149,3 +149,34 @@ def test_command_fails_on_garbled_file(tmp_path):
     verilog.write_text(NETLIST)
     assert gates.main(arguments) == 0
     assert output.read_text().splitlines() == EXPECTED
+
+
+# WIRE ESTIMATES
+def test_wire_estimate_counts_loads():
+    # d0 feeds two inverters and q0 leaves the block, so those nets carry two loads
+    netlist = NETLIST.replace(
+        "  sky130_fd_sc_hd__conb_1 _2_ (",
+        "  sky130_fd_sc_hd__inv_1 _3_ (\n    .A(\\d[0] ),\n    .Y(\\q[0] )\n  );\n  sky130_fd_sc_hd__conb_1 _2_ (",
+    ).replace("  assign \\q[0] = \\core.state ;\n", "")
+    text, _ = gates.convert(netlist, KIT_PINS, KIT_OUTPUTS, PORT_ORDER, "toggle", "generated for the test", 1.5)
+    wires = [line for line in text.splitlines() if line.startswith("Cw_")]
+    assert wires == [
+        "Cw_clk clk VSS 1.5f",
+        "Cw_d0 d0 VSS 3f",
+        "Cw_n_0_ n_0_ VSS 1.5f",
+        "Cw_q0 q0 VSS 1.5f",
+        "Cw_q1 q1 VSS 1.5f",
+        "Cw_rst_n rst_n VSS 1.5f",
+    ]
+    assert text.splitlines()[-1] == ".ends toggle"
+
+
+def test_wire_estimate_left_out_by_default():
+    text, _ = convert(NETLIST)
+    assert "Cw_" not in text
+
+
+@pytest.mark.parametrize("value", [0.0, -1.4])
+def test_wire_estimate_must_be_positive(value):
+    with pytest.raises(gates.NetlistError, match="positive"):
+        gates.convert(NETLIST, KIT_PINS, KIT_OUTPUTS, PORT_ORDER, "toggle", "generated for the test", value)
