@@ -85,10 +85,10 @@ cvalid valid 0 20f
 .csparam cal_run_delay={3.5*tbit - 5*tcal + 7n}
 
 * About 5000 transistors of logic make each iteration slow, so this average takes KLU, device bypass
-* and a relaxed reltol in place of the reltol of 1e-4 that the linearity benches need. trtol is 1: with the
-* cells' junctions and wiring, at its default of 7 the flops' internal nodes were integrated loosely enough
-* that the period counter lost clk_bit edges.
-.option klu bypass=1 reltol=1e-3 trtol=1
+* and a relaxed reltol in place of the reltol of 1e-4 that the linearity benches need. It also takes
+* trapezoidal integration: with the cells' junctions and wiring, gear at this reltol damped the flops'
+* internal nodes enough that the period counter lost clk_bit edges, and gear's trtol of 1 tripled the run.
+.option klu bypass=1 reltol=1e-3 method=trap
 
 .control
 set num_threads=1
@@ -115,23 +115,31 @@ meas tran cal_held avg v(clk_cal) from=$&cal_from to=$&cal_to
 * frame 1 of 16 periods, as the logic ran it, and frame 0 on the third clk_bit edge
 let frames_ok = abs(tlast - tfirst - $&frame) lt $&tbit / 4 and abs(tstart - 2.5 * $&tbit) lt $&tbit / 4
 let first_ok = frames_ok and idda lt 0 and iddd lt 0 and iddd_held lt 0 and cal_held lt 0.01
+* the next run's plot hides these vectors, so they are kept as variables
+let vdda_uw = -idda * $&supply * 1e6
+let vddd_uw = -iddd * $&supply * 1e6
+set first_ok = "$&first_ok"
+set vdda_uw = "$&vdda_uw"
+set vddd_uw = "$&vddd_uw"
+set iddd_held = "$&iddd_held"
 
 * CLK_CAL RUNNING
 * The same start, so the logic does the same over the window and only clk_cal differs. The clock gate stays
 * closed, as calibration is idle, so its share adds to the whole conversion's.
 alterparam cal_delay=$&cal_run_delay
 reset
-tran 100n $&cal_stop
+* clk_cal's edges set the step here, and a 2 ns cap keeps the window's ends on time points
+tran 100n $&cal_stop 0 2n
 let iddd_running = 1
 let cal_running = 0
 meas tran iddd_running avg i(vddd) from=$&cal_from to=$&cal_to
 meas tran cal_running avg v(clk_cal) from=$&cal_from to=$&cal_to
 let second_ok = iddd_running lt 0 and abs(cal_running / $&supply - 0.5) lt 0.05
 
-if first_ok and second_ok
-  let vdda_uw = -idda * $&supply * 1e6
-  let vddd_uw = -iddd * $&supply * 1e6
-  let cal_clock_uw = (iddd_held - iddd_running) * $&supply * 1e6
+if $first_ok and second_ok
+  let vdda_uw = $vdda_uw
+  let vddd_uw = $vddd_uw
+  let cal_clock_uw = ($iddd_held - iddd_running) * $&supply * 1e6
   let power_uw = vdda_uw + vddd_uw + cal_clock_uw
   print vdda_uw vddd_uw cal_clock_uw power_uw
 else

@@ -332,3 +332,8 @@ Review of the held-output design
      - A for the model rows, B for the chain row
      - The followers keep their loop gain to the top of the range, with headroom for the folding sources, the native pair and the output PMOS's cascode. Split level by level, most of the bend was the sampling switch's pedestal: its outer PMOS, opening with the inner gate, threw its channel charge through the inner PMOS onto the hold capacitor. The outer gates now open after the inner ones, with dummies of their own on the middle node
      - chain_linearity at most 0.2 LSB at every corner as a design target, the chain bench's offset at each level (offset_low_mv, offset_middle_mv, offset_high_mv), switch_open_order on the phases bench, the loop gain rows at four levels, and the model's SFDR stretch row
+   * - R43
+     - The power bench took the logic's kit cells without junction areas or wiring, so the logic read 2.5 times low; with them the power row read 31.2 uW
+     - A
+     - Kit cells extracted from their layouts, wire estimates, and the idle registers behind clock gates
+     - power, with clk_cal running
