@@ -87,7 +87,7 @@ cvalid valid 0 20f
 * About 5000 transistors of logic make each iteration slow, so this average takes KLU, device bypass
 * and a relaxed reltol in place of the reltol of 1e-4 that the linearity benches need. It also takes
 * trapezoidal integration: with the cells' junctions and wiring, gear at this reltol damped the flops'
-* internal nodes enough that the period counter lost clk_bit edges, and gear's trtol of 1 tripled the run.
+* internal nodes enough that the period counter lost clk_bit edges, and gear at a trtol of 1 doubled the run.
 .option klu bypass=1 reltol=1e-3 method=trap
 
 .control

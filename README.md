@@ -14,7 +14,7 @@ The circuits are hand-written SPICE in cells/, one block a file, and the logic i
 
 ## Results
 
-Every figure below comes from one complete, green `.ci/run` in a clean clone on 2026-12-23 (CI=true, empty HOME, 8 cores, nothing else running). It took 1148 s of wall time and 121.3 CPU-minutes in all, of which the spec check of signoff/redac.toml took 113.2 CPU-minutes and 864 s. Both configurations ended SIGNOFF PASS: signoff/redac.toml passed 46 of 46 spec items and 3 of 3 planted faults, and signoff/redac_core.toml passed DRC, LVS, extraction, its spec items and its fault. The core's rows use its extracted netlist (capacitance only); the followers, sink, comparator and bias are still simulated from their schematics; the model rows come from the error-and-noise model with parameters from simulations of the same netlists at each corner. doc/datasheet.md has every row at every corner with its source and run.
+The power row, the power bench's CPU time and the run totals come from one complete, green `.ci/run` in a clean clone on 2026-12-24 (CI=true, empty HOME, 8 cores, nothing else running). It took 1228 s of wall time and 113.9 CPU-minutes in all, of which the spec check of signoff/redac.toml took 105.5 CPU-minutes and 957 s. Both configurations ended SIGNOFF PASS: signoff/redac.toml passed 46 of 46 spec items and 3 of 3 planted faults, and signoff/redac_core.toml passed DRC, LVS, extraction, its spec items and its fault. That run also took the IP's kit buffers from their extracted layouts. The other figures in the table are from the clean-clone run of 2026-12-23 (1148 s, 121.3 CPU-minutes); against it, no row of the later run moved by more than 0.02 LSB (range_next at tt went from 0.058 to 0.077 LSB), and the later run's figures are all in doc/datasheet.md. The core's rows use its extracted netlist (capacitance only); the followers, sink, comparator and bias are still simulated from their schematics; the model rows come from the error-and-noise model with parameters from simulations of the same netlists at each corner. doc/datasheet.md has every row at every corner with its source and run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below comes from one complete, green `.ci/run` in a clean clone on 
 | Bias start-up after a 1 us ramp, us | at most 20 | 2.48 | 4.76 | 2.14 | schematic |
 | T_del, ns | at least 14 | 20.9 | 34.4 | 15.8 | extracted core |
 | Released driver's leakage, nA | at most 0.5 | 0.013 | 0.011 | 0.028 | extracted core |
-| Power, continuous conversion, uW | at most 30 (stretch 15) | 27.6 | | | extracted core (stretch missed) |
+| Power, codes 300 and 700 converted, calibration idle, clk_cal running at 16 MHz, uW | at most 30 (stretch 15) | 27.3 | | | extracted core and extracted kit cells (stretch missed) |
 | Mid-code step after trim, LSB | 0.25 to 1.75 | 1.077 | 1.269 | 1.232 | extracted core |
 | Whole circuit, eight codes against their line, LSB | at most 2.5 | 0.044 | 0.130 | 0.198 | extracted core |
 | Held mid-code step, successor 0 against 1023, LSB | at most 0.25 | 0.0011 | 0.0003 | 0.0010 | extracted core |
@@ -83,7 +83,7 @@ Known weaknesses, on the pending list unless said otherwise:
 | supply | Held output's rejection of VDDA ripple and its noise at vout with the switch open | all | 0.1 |
 | stability | Loop gain of each follower with its load across the input range, in track and hold | all, and 10 mismatch samples at ff_hot | 1.7 |
 | startup | Bias reference with 1 us and 1 ms supply ramps | all | 0.1 |
-| power | Codes 300 and 700 in two frames with the logic's gate netlist of kit cells extracted from the kit's layouts and wire estimates of 1.36 fF per load, calibration idle, then clk_cal's share at 16 MHz in a second short run | tt | 9.7 |
+| power | Codes 300 and 700 in two frames with the logic's gate netlist of kit cells extracted from the kit's layouts and wire estimates of 1.36 fF per load, calibration idle, then clk_cal's share at 16 MHz in a second short run | tt | 10.2 |
 | driver | T_del into the RC network and the released driver's leakage | all | 3.5 |
 | model | Error-and-noise model: bank weights and the node's resistance from small-signal runs of the node with the driver holding its end of R, time-constant scale, T_del, offset and bit errors from one 14-frame conversion at the first search's trim, chain transfer from 21 forced node levels, comparator and .noise; then the search, the agreement check at the corner's own supply and the 0.8 kHz sine at 1.62 V | all, at 1.62 V and at each corner's supply | 16.2 (six runs) |
 | logic | RTL benches in Icarus: the sequencer and 21 whole searches around a behavioural node, and the reset test | one | 0.3 |

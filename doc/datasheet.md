@@ -2,7 +2,7 @@
 
 10-bit, 100 kS/s relaxation DAC hard IP on SKY130 for thresholds and trim voltages ratiometric to its supply.
 
-Status: the rows table below comes from one complete, green `.ci/run` in a clean clone on 2026-12-23 (1021 s, 110.7 CPU-minutes), in which signoff/redac.toml passed 44 of 44 spec items and both configurations ended SIGNOFF PASS. The project's open items are in signoff/pending.
+Status: the rows table below comes from one complete, green `.ci/run` in a clean clone on 2026-12-24 (1228 s, 113.9 CPU-minutes), in which signoff/redac.toml passed 46 of 46 spec items and both configurations ended SIGNOFF PASS. The project's open items are in signoff/pending.
 
 ## What it is
 
@@ -45,15 +45,15 @@ The table is written by scripts/datasheet.py (`make datasheet`) from the spec/va
 | cal_sign |  | at least 1 | counts | 5 | 7 | 4 | met | extracted core, other blocks from schematics | signoff run redac |
 | function_typical |  | at most 2.5 | LSB | 0.04372 |  |  | met | extracted core, other blocks from schematics | signoff run redac |
 | function_corners |  | at most 2.5 | LSB | 0.04372 | 0.13 | 0.1979 | met | extracted core, other blocks from schematics | signoff run redac |
-| chain_linearity |  | at most 1 | LSB | 0.05228 | 0.07969 | 0.1067 | met | extracted core, other blocks from schematics | signoff run redac |
-| chain_linearity_mismatch | worst mismatch sample | at most 1 | LSB | 0.1348 |  |  | met | extracted core, other blocks from schematics | signoff run redac |
-| hold_droop | temp=85 | at most 0.5 | LSB | 0.1041 | 0.09165 | 0.1138 | met | extracted core, other blocks from schematics | signoff run redac |
+| chain_linearity |  | at most 1 | LSB | 0.05084 | 0.07975 | 0.109 | met | extracted core, other blocks from schematics | signoff run redac |
+| chain_linearity_mismatch | worst mismatch sample | at most 1 | LSB | 0.1409 |  |  | met | extracted core, other blocks from schematics | signoff run redac |
+| hold_droop | temp=85 | at most 0.5 | LSB | 0.1035 | 0.09229 | 0.1133 | met | extracted core, other blocks from schematics | signoff run redac |
 | pm_first_follower |  | at least 60 | deg | 79.65 | 81.1 | 75.88 | met | extracted core, followers from schematics | signoff run redac |
 | pm_second_follower |  | at least 60 | deg | 76.64 | 73.45 | 74.85 | met | extracted core, followers from schematics | signoff run redac |
-| startup | ramp_us=1 | at most 20 | us | 2.476 | 4.757 | 2.143 | met | schematic | signoff run redac |
+| startup | ramp_us=1 | at most 20 | us | 2.472 | 4.757 | 2.143 | met | schematic | signoff run redac |
 | startup | ramp_us=1000 | at most 20 | us | 0 | 0 | 0 | met | schematic | signoff run redac |
-| power |  | at most 30 | uW | 27.57 |  |  | met | extracted core, other blocks from schematics | signoff run redac |
-| power_stretch |  | at most 15 | uW | 27.57 |  |  | missed (stretch) | extracted core, other blocks from schematics | signoff run redac |
+| power |  | at most 30 | uW | 27.27 |  |  | met | extracted core, other blocks from schematics | signoff run redac |
+| power_stretch |  | at most 15 | uW | 27.27 |  |  | missed (stretch) | extracted core, other blocks from schematics | signoff run redac |
 | model_inl | vdd=1.62 | at most 1.5 | LSB | 0.0742 | 0.1521 | 0.3769 | met | model | signoff run redac |
 | model_sinad | vdd=1.62 | at least 50 | dB | 53.38 | 54.82 | 52.12 | met | model | signoff run redac |
 | model_sfdr | vdd=1.62 | at least 62 | dB | 68.11 | 68.18 | 68.07 | met (stretch) | model | signoff run redac |
@@ -61,33 +61,33 @@ The table is written by scripts/datasheet.py (`make datasheet`) from the spec/va
 | logic_bench |  | at most 0 |  | 0 |  |  | met | RTL in Icarus | signoff run redac |
 | logic_reset |  | at most 0 |  | 0 |  |  | met | RTL in Icarus | signoff run redac |
 | flow_setup_slack |  | at least 0 | ns | 4.39 |  |  | met | routed logic | signoff run redac |
-| flow_hold_slack |  | at least 0 | ns | 0.17 |  |  | met | routed logic | signoff run redac |
+| flow_hold_slack |  | at least 0 | ns | 0.2 |  |  | met | routed logic | signoff run redac |
 | flow_violations |  | at most 0 |  | 0 |  |  | met | routed logic | signoff run redac |
 | tdel |  | at least 14 | ns | 20.9 | 34.42 | 15.8 | met | extracted core, other blocks from schematics | signoff run redac |
 | driver_leakage |  | at most 0.5 | nA | 0.01332 | 0.01109 | 0.02795 | met | extracted core, other blocks from schematics | signoff run redac |
 | chain_settling |  | at most 0.25 | LSB | 0.007964 | 0.03066 | 0.001138 | met | extracted core, other blocks from schematics | signoff run redac |
 | chain_history |  | at most 0.25 | LSB | 0.06428 | 0.0689 | 0.0724 | met | extracted core, other blocks from schematics | signoff run redac |
-| comparator_trip |  | 25 to 125 | mV | 70.64 | 40.84 | 96.72 | met | extracted core, other blocks from schematics | signoff run redac |
-| discharge_short |  | at least 10 | us | 36.94 | 32.19 | 36.87 | met | extracted core, other blocks from schematics | signoff run redac |
-| discharge_long |  | at most 80 | us | 38.92 | 34.77 | 38.59 | met | extracted core, other blocks from schematics | signoff run redac |
+| comparator_trip |  | 25 to 125 | mV | 70.64 | 40.85 | 96.72 | met | extracted core, other blocks from schematics | signoff run redac |
+| discharge_short |  | at least 10 | us | 36.94 | 32.2 | 36.87 | met | extracted core, other blocks from schematics | signoff run redac |
+| discharge_long |  | at most 80 | us | 38.92 | 34.78 | 38.59 | met | extracted core, other blocks from schematics | signoff run redac |
 | step_agreement |  | at most 0.25 | LSB | 0.03598 | 0.04904 | 0.04441 | met | extracted core, other blocks from schematics | signoff run redac |
-| chain_history_low_supply | vdd=1.62 | at most 0.25 | LSB | 0.06131 | 0.0689 | 0.06637 | met | extracted core, other blocks from schematics | signoff run redac |
+| chain_history_low_supply | vdd=1.62 | at most 0.25 | LSB | 0.06195 | 0.0689 | 0.067 | met | extracted core, other blocks from schematics | signoff run redac |
 | switch_leakage | temp=85 vdd=1.62 | at most 15 | nA | 0.4301 | 0.0488 | 3.287 | met | extracted core, other blocks from schematics | signoff run redac |
 | switch_leakage | temp=85 vdd=1.98 | at most 15 | nA | 0.4811 | 0.05475 | 3.665 | met | extracted core, other blocks from schematics | signoff run redac |
-| switch_phase_gap |  | at least 0.3 | ns | 1.173 | 1.115 | 0.804 | met | extracted core, other blocks from schematics | signoff run redac |
-| switch_open_order |  | at least 0.1 | ns | 0.607 | 0.622 | 0.386 | met | extracted core, other blocks from schematics | signoff run redac |
+| switch_phase_gap |  | at least 0.3 | ns | 1.18 | 1.117 | 0.804 | met | extracted core, other blocks from schematics | signoff run redac |
+| switch_open_order |  | at least 0.1 | ns | 0.606 | 0.618 | 0.387 | met | extracted core, other blocks from schematics | signoff run redac |
 | middle_node_injection | vdd=1.62 | at most 0.25 | LSB |  |  | 0.1163 | met | extracted core, other blocks from schematics | signoff run redac |
 | middle_node_injection | vdd=1.98 | at most 0.25 | LSB |  |  | 0.08754 | met | extracted core, other blocks from schematics | signoff run redac |
 | held_psrr |  | at least 40 | dB | 41.65 | 41.85 | 42.12 | met | extracted core, other blocks from schematics | signoff run redac |
 | output_noise |  | at most 457 | uV | 89.96 | 81.72 | 94.85 | met | extracted core, other blocks from schematics | signoff run redac |
-| held_output_steady | temp=85 | at most 0.25 | LSB | 0.09284 | 0.09203 | 0.1122 | met | extracted core, other blocks from schematics | signoff run redac |
+| held_output_steady | temp=85 | at most 0.25 | LSB | 0.09284 | 0.0921 | 0.1122 | met | extracted core, other blocks from schematics | signoff run redac |
 | held_output_steady_low_supply | temp=85 vdd=1.62 | at most 0.25 | LSB | 0.09311 |  | 0.1113 | met | extracted core, other blocks from schematics | signoff run redac |
-| held_output_steady_high_supply | temp=85 vdd=1.98 | at most 0.25 | LSB | 0.09278 | 0.1658 |  | met | extracted core, other blocks from schematics | signoff run redac |
+| held_output_steady_high_supply | temp=85 vdd=1.98 | at most 0.25 | LSB | 0.09283 | 0.1658 |  | met | extracted core, other blocks from schematics | signoff run redac |
 | hold_droop_mismatch | temp=85 worst mismatch sample | at most 0.5 | LSB | 0.1047 |  |  | met | extracted core, other blocks from schematics | signoff run redac |
-| range_monotonic |  | at least 0 | mV | 0.1421 | 1.541 | 0.04418 | met | extracted core, other blocks from schematics | signoff run redac |
-| range_next | trim=1595 | at most 0.25 | LSB | 0.05803 |  |  | met | extracted core, other blocks from schematics | signoff run redac |
-| range_next_ss_cold | trim=471 | at most 0.25 | LSB |  | 0.06321 |  | met | extracted core, other blocks from schematics | signoff run redac |
-| range_next_ff_hot | trim=3305 | at most 0.25 | LSB |  |  | 0.0543 | met | extracted core, other blocks from schematics | signoff run redac |
+| range_monotonic |  | at least 0 | mV | 0.1386 | 1.546 | 0.04292 | met | extracted core, other blocks from schematics | signoff run redac |
+| range_next | trim=1595 | at most 0.25 | LSB | 0.0768 |  |  | met | extracted core, other blocks from schematics | signoff run redac |
+| range_next_ss_cold | trim=471 | at most 0.25 | LSB |  | 0.06005 |  | met | extracted core, other blocks from schematics | signoff run redac |
+| range_next_ff_hot | trim=3305 | at most 0.25 | LSB |  |  | 0.05741 | met | extracted core, other blocks from schematics | signoff run redac |
 | midcode_successor |  | at most 0.25 | LSB | 0.001088 | 0.0003475 | 0.0009533 | met | extracted core, other blocks from schematics | signoff run redac |
 | pm_second_mismatch | worst mismatch sample | at least 60 | deg |  |  | 72.34 | met | extracted core, followers from schematics | signoff run redac |
 | loop_gain_first_follower |  | at least 70 | dB | 89.38 | 95.76 | 74.83 | met | extracted core, followers from schematics | signoff run redac |
@@ -104,8 +104,8 @@ The output chain (first follower, sampling switch, hold capacitor and second fol
 <!-- output: generated by scripts/datasheet.py -->
 | Figure | tt | ss_cold | ff_hot | Mismatch run at tt: mean | sigma | least | greatest |
 |---|---|---|---|---|---|---|---|
-| Offset at VDD/2 (mV) | +0.67 | -0.01 | +1.82 | -1.05 | 9.15 | -17.85 | +17.71 |
-| Gain error (%) | -0.03 | -0.04 | -0.00 | -0.02 | 0.01 | -0.04 | -0.00 |
+| Offset at VDD/2 (mV) | +0.67 | -0.01 | +1.82 | -1.05 | 9.15 | -17.86 | +17.71 |
+| Gain error (%) | -0.02 | -0.04 | -0.00 | -0.02 | 0.01 | -0.04 | +0.00 |
 
 Mismatch run: 10 fixed-seed samples.
 <!-- end of output -->
@@ -148,6 +148,7 @@ The drawn core (layout/redac_core.tcl; doc/layout.md compares it with its schema
 
 ## Estimated, not simulated
 
+- Power: the power row converts codes 300 and 700 in two frames with calibration idle, averaged over both frames, and adds the share of clk_cal running at 16 MHz into the closed clock gate, which a second short run measures (0.51 uW at tt). The logic is its synthesised netlist of kit cells extracted from the kit's layouts, with wire estimates of 1.36 fF per load. The clock tree that a place-and-route flow builds is not simulated; the stock flow's tree would add about 3.7 uW at tt by the kit's Liberty (an estimate).
 - Noise: ngspice has no periodic noise analysis and its devices are silent in transient. The comparator's noise is an estimate from .noise; the transient benches are noiseless.
 - The followers, sink, comparator and bias are simulated from their schematics with estimated wire loads, and the routes between them and the core carry estimates too.
 - Magic's extraction counts met4 over met3 inside every MIM as well as the kit's device model, so the extracted node carries about 0.13 pF more fixed capacitance than the silicon will (doc/layout.md).
