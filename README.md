@@ -58,7 +58,7 @@ The drawn core alone (signoff/redac_core.toml, same run): DRC clean in the kit's
 Planted faults, each a patch applied to a copy and each caught: the bias start-up kick on the wrong node (start-up row), the followers' input pair drawn from the regular NMOS instead of the native one (model INL), the sampling switch's inner dummies drawn at the inner gate's full width (LVS of the core), and the search keeping a bit when q is positive (logic bench).
 
 Known weaknesses, on the pending list unless said otherwise:
-- The power bench simulates the synthesised logic with wire estimates, not the routed logic. The stock flow's clock tree puts ten clkbuf_16 on the free-running clk_bit, about 3.7 uW at tt by the kit's Liberty (an estimate), which is not in the power row.
+- The power bench simulates the synthesised logic with wire estimates, not the routed logic. The stock flow's clock tree for the gated logic (flow run of 2026-12-24) puts ten clkbuf_16 on the free-running clk_bit, about 3.7 uW at tt by the kit's Liberty in OpenSTA (an estimate), which is not in the power row.
 - The bank's span cannot leave 5% free at both RC extremes once Magic's double-counted MIM overlap (about 132 fF on the fixed capacitor, a tool artifact) is taken out: the search picks 3893 and 151 at the two extremes on the extraction, and about 102.6% of the bank would be needed without the overlap (an estimate). The bank needs about 10% more span.
 - The second follower's phase margin at the crossing with ss devices, res and cap low, -40 C and 1.62 V is 60.4 deg (doc/crossings.md), against 73.4 at the least of the three corners: its degenerated first stage's crossover rises with 1/RC, and larger Miller capacitors or zeros slow vout's settling at ss and 85 C (not on the pending list; the row is met).
 - The comparator bench's integrated input noise (1.1 to 2.4 mV rms) and the model's own .noise deck (64 to 168 uV rms) disagree, so the model's wrong-sign rate is not yet trusted. The model's held noise is still taken over the followers' whole bands.

@@ -70,5 +70,5 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Inner switch at the least width.** An inner gate of 0.42 um with longer channels, sized against full-width dummies, left the hold capacitor 0.6 mV short at the end of the track window near mid-supply at ss_cold, where both of its devices are barely on (chain error 0.30 LSB, schematic core). The inner gate stays 0.84 um.
 - **Follower phase margin, attempts.** At ff_hot, first and second follower, phase margin and least loop gain (stability bench on dev decks, extracted core of the old switch): unit-finger class-AB stacks at about 0.32 uA gave 67.8 and 76.3 deg but 71.3 and 69.6 dB, because the output stage's gain fell from 43 to 28 dB at the top of the range, where the idle PMOS keeps only 0.3 V, and more idle current made it worse; output devices at L = 3 and 1.5 um, 60.3 and 62.7 deg with 69.2 and 69.3 dB; cascodes at L = 4, 70.4 and 70.0 deg with 69.6 and 69.5 dB; wider output devices, no gain, because o1p rose and the cascode lost its drop; self-cascoded mirrors, 3 to 5 dB more but 60 to 64 deg on the first follower; the same with about 25% more Miller capacitance on each follower, 75.9 and 80.4 deg with 74.8 and 74.5 dB, and at least 67.7 deg at the six crossings (stability bench through signoff sim), but the second follower then settled too slowly within its hold (next entry).
 - **Second follower's tail after the margin fix.** With 180 and 200 fF Miller capacitors and the 0.8 and 0.6 Mohm zeros, a full-range step still moved vout 1.2 LSB over its hold at ss devices and 85 C (1.7 LSB at 1.98 V), and codes 118 and 884 after an end code came 3.5 LSB off at ss_cold's trim (held and range benches, clean-clone CI run of the design before this one). The larger capacitors had moved the zeros down to the pole-zero doublet that an earlier version also met. The zeros and capacitors trade against the margin at the crossing with ss devices, res and cap low, -40 C and 1.62 V, where the degenerated first stage's crossover rises with 1/RC: (1) 128 and 145 fF, 0.8 and 0.6 Mohm, 3.5/8 stack: held 0.072 LSB, crossing 55.1 deg; (2) 145 and 162 fF, 0.66 and 0.50 Mohm: 0.097 LSB, 59.0 deg; (3) 162 and 180 fF, 0.59 and 0.45 Mohm: 0.212 LSB, 62.3 deg, and 0.34 LSB with a 4/8 stack, whose higher idle current slowed the tail further; (4) 162 and 180 fF, 0.52 and 0.39 Mohm, 3.5/8 stack: 0.092 LSB (0.166 at 1.98 V), 60.4 deg, which the design keeps (held bench at ss_cold and stability bench at the crossing, through signoff sim).
-- **Logic power on the kit's bare cells.** The power bench took the logic's kit cells from the kit's SPICE, which gives each transistor its width and length only, with no junction areas and no wiring, so the logic's supply current read about 2.5 times low (27.6 uW in all at tt). With each kit cell extracted from the kit's own layout and 1.36 fF of wire per load, the same design drew 31.2 uW (VDDA 25.04, VDDD 5.59 and clk_cal's share 0.54 uW; power bench through signoff sim at tt). The gated design draws 27.3 uW (VDDD 1.78 uW) on the same bench. Most of it was the clock of the 73 flip-flops on the free-running clk_bit. The frame, trim and calibration-state registers now sit behind clock gates, which leaves 14 flip-flops on clk_bit.
-- **Flops losing clock edges in the power bench.** With the extracted cells, gear integration at reltol 1e-3 let the period counter miss clk_bit edges (a frame ran 17 periods), and gear at trtol 1 ran about twice as long. The power bench now integrates with the trapezoidal rule, which kept every edge on the same deck.
+- **Logic power on the kit's bare cells.** The power bench took the logic's kit cells from the kit's SPICE, which gives each transistor its width and length only, with no junction areas and no wiring, so the logic's supply current read about 2.5 times low (27.6 uW in all at tt). With each kit cell extracted from the kit's own layout and 1.36 fF of wire per load, the same design drew 31.2 uW (VDDA 25.04, VDDD 5.59 and clk_cal's share 0.54 uW; power bench through signoff sim at tt, extracted core and kit cells, other blocks from schematics). The gated design draws 27.3 uW (VDDD 1.78 uW) on the same bench. Most of it was the clock of the 73 flip-flops on the free-running clk_bit. The frame, trim and calibration-state registers now sit behind clock gates, which leaves 14 flip-flops on clk_bit.
+- **Flops losing clock edges in the power bench.** With the extracted cells, gear integration at reltol 1e-3 let the period counter miss clk_bit edges (a frame ran 17 periods), and gear at trtol 1 ran about twice as long. The power bench now integrates with the trapezoidal rule, which kept every edge on the same deck (period counter read on the deck's own run at tt, extracted core and kit cells).
