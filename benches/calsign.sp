@@ -142,8 +142,8 @@ Xt11 t11_src 0 0 VDDA VDDA t11 sky130_fd_sc_hd__buf_1
 
 * ANALOG BLOCKS
 Xanalog VDDA 0 bit rel samp sink_en comp_pwr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 comp_q node hold vout redac_analog
-* rated output load
-XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+* the rated 5 pF load, the user's own capacitance: it does not follow the IP's cap corner
+Cload vout 0 5p
 
 .save v(node) v(comp_q) v(sink_en) v(vdda)
 

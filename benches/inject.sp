@@ -31,7 +31,7 @@ Xbuf_inj samp_logic 0 0 VDDA VDDA samp_inj sky130_fd_sc_hd__buf_2
 Xf1_inj VDDA 0 ibias1_inj node_inj buf_inj buf_inj redac_follower
 Xcore_inj VDDA 0 0 VDDA samp_inj 0 0 0 0 0 0 0 0 0 0 0 VDDA node_inj buf_inj hold_inj vout_inj redac_core
 Xf2_inj VDDA 0 ibias2_inj hold_inj vout_inj vout_inj redac_follower rated_load=1
-Xload_inj vout_inj 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+Cload_inj vout_inj 0 5p
 Iinj 0 xcore_inj.xsample.mid pwl(0 0 6u 0 {6u + edge} {budget})
 
 * REFERENCE CHAIN
@@ -41,7 +41,7 @@ Xbuf_ref samp_logic 0 0 VDDA VDDA samp_ref sky130_fd_sc_hd__buf_2
 Xf1_ref VDDA 0 ibias1_ref node_ref buf_ref buf_ref redac_follower
 Xcore_ref VDDA 0 0 VDDA samp_ref 0 0 0 0 0 0 0 0 0 0 0 VDDA node_ref buf_ref hold_ref vout_ref redac_core
 Xf2_ref VDDA 0 ibias2_ref hold_ref vout_ref vout_ref redac_follower rated_load=1
-Xload_ref vout_ref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+Cload_ref vout_ref 0 5p
 
 .control
 set num_threads=1

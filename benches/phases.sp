@@ -31,8 +31,8 @@ Xf1 VDDA 0 ibias1 node buf buf redac_follower
 * driver released (bit low, rel high), the bank's largest bit on
 Xcore VDDA 0 0 VDDA samp 0 0 0 0 0 0 0 0 0 0 0 VDDA node buf hold vout redac_core
 Xf2 VDDA 0 ibias2 hold vout vout redac_follower rated_load=1
-* 50 x 50 MIM: the rated 5 pF load
-Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* the rated 5 pF load, the user's own capacitance: it does not follow the IP's cap corner
+Cload vout 0 5p
 
 .control
 set num_threads=1

@@ -65,8 +65,8 @@ Xtop vdda vddd 0 clk_bit clk_cal rst_n code0 code1 code2 code3 code4 code5 code6
 + trim_out8 trim_out9 trim_out10 trim_out11 valid vout redac_top
 
 * LOADS
-* 50 x 50 MIM: the rated 5 pF load
-Xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* the rated 5 pF load, the user's own capacitance: it does not follow the IP's cap corner
+Cload vout 0 5p
 * wire estimate, route of valid to the chip
 cvalid valid 0 20f
 

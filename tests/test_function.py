@@ -208,7 +208,7 @@ def test_without_defined_missing_netlist_fails(tmp_path):
 def test_search_deck_reads_each_frame_late_in_its_hold():
     deck = function.search_deck((0, 511, 512, 513), 1595, VDD, "20n")
     assert " redac_analog" in deck and "Esecond" not in deck
-    assert "XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85" in deck
+    assert "Cload vout 0 5p" in deck
     assert ".tran 10n 4.000000e-05 0 20n" in deck
     for frame in range(4):
         assert f".meas tran node{frame} find v(node) at={frames.sample_time(frame):.6e}" in deck
@@ -249,7 +249,7 @@ def test_top_deck_logic_inputs_have_no_bench_buffers():
     deck = function.top_deck(1234, VDD, (0, 613))
     assert not [line for line in deck.splitlines() if line.startswith("X") and " VDDD VDDD " in line]
     assert "Vclk clk_bit 0 pwl(" in deck
-    assert "Xtop " in deck and "XCload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85" in deck
+    assert "Xtop " in deck and "Cload vout 0 5p" in deck
 
 
 def clock_points(text):
