@@ -12,14 +12,14 @@
 .param degen_l={rated_load ? 300 : 20}
 .param tail_n={rated_load ? 2 : 2}
 .param fold_n={rated_load ? 3 : 3}
-.param mirror_l={rated_load ? 10 : 2}
+.param mirror_l={rated_load ? 4 : 2}
 .param opu_w={rated_load ? 0.75 : 1.5}
 .param snu_w={rated_load ? 0.5 : 0.69}
-.param sink_l={rated_load ? 1 : 2}
+.param sink_l={rated_load ? 0.7 : 2}
 .param cc_side={rated_load ? 9 : 10}
 .param ccp_side={rated_load ? 9.5 : 8}
-.param rz_l={rated_load ? 560 : 200}
-.param rzp_l={rated_load ? 420 : 300}
+.param rz_l={rated_load ? 500 : 200}
+.param rzp_l={rated_load ? 380 : 300}
 .param tail_w={4*tail_n}
 .param fold_w={4*fold_n}
 .param stack_w=3.5
@@ -63,7 +63,8 @@ Xca o1p ibias fa VDDA sky130_fd_pr__pfet_01v8_lvt w={casc_w} l=2 ad={0.29*casc_w
 Xcb dm ibias fb VDDA sky130_fd_pr__pfet_01v8_lvt w={casc_w} l=2 ad={0.29*casc_w} as={0.29*casc_w} pd={2*casc_w+0.58} ps={2*casc_w+0.58}
 * Self-cascoded mirror: the wide, short upper device holds the lower one's drain, which keeps the
 * first stage's gain where the output stage loses its own near either end of the range. The second
-* follower's 10 um lower devices add gain for its short output sink.
+* follower's 4 um lower devices add gain for its short output sink; at 10 um the mirror's pole took
+* about 5 degrees of margin on 5 pF at ss devices, res and cap low and -40 C.
 Xna na dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnat o1n dm na VSS sky130_fd_pr__nfet_01v8 w={top_w} l={top_l} ad={0.29*top_w} as={0.29*top_w} pd={2*top_w+0.58} ps={2*top_w+0.58}
 Xnb nb dm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={mirror_l} ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,7 +83,7 @@ X2b dm inn ptail VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 * either one can be driven far past it.
 * Each output device is eight unit fingers, and each stack's diode is one more of the same finger,
 * so the idle current is eight times the stack's at equal density in the floating pair: lvt 0.75/2
-* and 1.5/2 PMOS, 0.5/1 and 0.69/2 NMOS. L = 2 keeps o1p's drop under 0.45 V for the cascode at
+* and 1.5/2 PMOS, 0.5/0.7 and 0.69/2 NMOS; the second follower's short sink raises its output pole. L = 2 keeps o1p's drop under 0.45 V for the cascode at
 * ff_hot, and a short L keeps the gate's pole clear of the crossover.
 Xop1 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
 Xop2 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
@@ -118,10 +119,11 @@ Xsn1 sn1 sn1 VSS VSS sky130_fd_pr__nfet_01v8 w={snu_w} l={sink_l} ad={0.29*snu_w
 * COMPENSATION
 * Each output gate has its own Miller capacitor and zero resistor, because the floating pair is
 * too weak a path to hold the other gate near the crossover. The first follower takes 200 and
-* 130 fF with 200 and 300 kohm, the second 160 and 180 fF with 0.52 and 0.39 Mohm. The second
-* follower's zero sits near 1.9 MHz at tt: with larger capacitors or resistors its pole-zero
-* doublet leaves a tail still moving vout one period after valid at ss and 85 C, and with smaller
-* ones the margin falls under 60 degrees where res and cap are low and the devices slow and cold.
+* 130 fF with 200 and 300 kohm, the second 160 and 180 fF with 0.46 and 0.35 Mohm. The second
+* follower's zeros sit near 2.1 and 2.5 MHz at tt: with larger capacitors or resistors a slower
+* slew and its pole-zero doublet leave a tail still moving vout one period after valid at ss and
+* 85 C, and with smaller ones the margin on 5 pF falls under 60 degrees where res and cap are low
+* and the devices slow and cold.
 * Narrow poly keeps the resistor's capacitance off the gate nodes.
 Xrz out zc VSS sky130_fd_pr__res_high_po w=0.35 l={rz_l}
 Xcc zc o1n sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}

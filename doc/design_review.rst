@@ -337,3 +337,8 @@ Review of the held-output design
      - A
      - Kit cells extracted from their layouts, wire estimates, and the idle registers behind clock gates
      - power, with clk_cal running
+   * - R44
+     - The load followed the cap corner; on 5 pF the second follower had 57.8 deg at ss devices, res and cap low, -40 C, 1.62 V
+     - A
+     - Fixed 5 pF loads; shorter mirror, sink and zeros
+     - pm_second_follower_rc_low_cold

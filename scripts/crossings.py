@@ -129,7 +129,9 @@ def document(results, trims=None):
              "`signoff sim` at each crossing below, outside CI. The drawn core (driver, RC network, trim bank and",
              "sampling switch) is simulated from its extraction (capacitance only); the followers, bias, sink and",
              "comparator are simulated from their schematics, which signoff's status column calls \"on the schematic\".",
-             "A run that gave no figure says so.", "",
+             "A run that gave no figure says so. A case where a block once missed a row stays a row of its own in",
+             "signoff/redac_crossing.toml, which CI runs: the second follower's phase margin on a fixed 5 pF with ss",
+             "devices, res and cap low, -40 C and 1.62 V.", "",
              "| Crossing | Conditions |", "|---|---|"]
     lines += [f"| {name} | {text} |" for name, text in CROSSINGS.items()]
     lines += ["", "| Bench | Case | Row | Limit | Value | Unit | Status |", "|---|---|---|---|---|---|---|"]
