@@ -91,22 +91,23 @@ proc draw_redac_trim {} {
         # left margin. The lines then reach the switch row in bit order, each straight above its
         # switch. Columns are top-aligned so one met4 strip joins the node plates.
         # Sizes are rounded to the 5 nm grid (within 0.2% of the schematic).
-        set s(0) 1.035; set s(1) 1.48; set s(2) 1.44; set s(3) 2.04; set s(4) 2.87
-        set s(5) 4.015; set s(6) 5.59; set s(7) 7.76; set s(8) 10.755; set s(9) 14.88
+        set s(0) 1.75; set s(1) 1.265; set s(2) 1.655; set s(3) 2.155; set s(4) 2.87
+        set s(5) 4.02; set s(6) 5.505; set s(7) 7.76; set s(8) 10.755; set s(9) 14.88
         set s(10) 20.565; set s(11) 28.405
 
         set ytop 32.905                         ;# top of every column
         set ybase [expr {$ytop - $s(11)}]
         set xs 5.5                              ;# small column, after the line margin
-        set x2 [expr {$xs + $s(4) + $gap}]      ;# C5 C6 C7
+        # C5 C6 C7, beyond capm.11 reach of the series pair's middle-plate run
+        set x2 [expr {$xs + max($s(4) + $gap, $s(0) + 3.25)}]
         set x3 [expr {$x2 + $s(7) + $gap}]      ;# C8 C9
         set x4 [expr {$x3 + $s(9) + $gap}]      ;# C10
         set x5 [expr {$x4 + $s(10) + $gap}]     ;# C11
         set width [grid [expr {$x5 + $s(11) + 0.35}]]
 
-        # small column, top down: the series pairs sit together so their middle plates stay short
+        # small column, top down: the series pair sits together so its middle plate stays short
         set y 0
-        foreach name {0a 0b 1a 1b 2 3 4} size [list $s(0) $s(0) $s(1) $s(1) $s(2) $s(3) $s(4)] {
+        foreach name {0a 0b 1 2 3 4} size [list $s(0) $s(0) $s(1) $s(2) $s(3) $s(4)] {
             set y [expr {($y == 0 ? $ytop : $y - $gap) - $size}]
             set at($name) [list $xs $y $size]
         }
@@ -125,7 +126,7 @@ proc draw_redac_trim {} {
 
         # BOTTOM-PLATE LINES
         # lines(bit) = {x of the line, y where it leaves its plate}
-        foreach {bit name} {0 0b 1 1b 2 2 3 3} {
+        foreach {bit name} {0 0b 1 1 2 2 3 3} {
             lassign $at($name) x y size
             set lx [grid [expr {$xs - $tab - 1.4 * (3 - $bit)}] 0.01]
             set ly [grid [expr {$y + $size / 2.0}] 0.01]
@@ -188,13 +189,13 @@ proc draw_redac_trim {} {
             set previous $lx
         }
 
-        # SERIES PAIRS AND KEEPERS
+        # SERIES PAIR AND KEEPER
         # The middle plate's met3 runs out to the right of the pair, past capm.11 reach of the lower
         # unit, drops to its keeper and climbs by via3 to the lower unit's top plate.
-        foreach {bit upper lower reach} {0 0a 0b 2.65 1 1a 1b 3.1} {
+        foreach {bit upper lower} {0 0a 0b} {
             lassign $at($upper) x yu size
             lassign $at($lower) x yl size
-            set tx [expr {$xs + $reach}]
+            set tx [expr {$x + $size + 1.615}]
             rect m3 [expr {$x + $size}] [expr {$yu + $size / 2.0 - 0.2}] [expr {$tx + 0.25}] [expr {$yu + $size / 2.0 + 0.2}]
             rect m3 [expr {$tx - 0.25}] [expr {$yl + $size / 2.0 - 0.25}] [expr {$tx + 0.25}] [expr {$yu + $size / 2.0 + 0.2}]
             set ym [expr {$yl + $size / 2.0}]
@@ -215,12 +216,10 @@ proc draw_redac_trim {} {
         # NODE
         set ybus [expr {$ytop - 0.5}]
         rect m4 0 [expr {$ybus - 0.3}] [expr {$x5 + $s(11) - 0.19}] [expr {$ybus + 0.3}]
-        # C4-C3-C2 chain and its bridge to C6; C1a bridges to C7
-        rect m4 [expr {$xs + 0.4}] [expr {[lindex $at(4) 1] + 0.4}] [expr {$xs + 1.0}] [expr {[lindex $at(2) 1] + 1.0}]
-        set yb [expr {[lindex $at(3) 1] + 1.0}]
+        # C4-C3-C2-C1 chain and its bridge from C4 to C6
+        rect m4 [expr {$xs + 0.4}] [expr {[lindex $at(4) 1] + 0.4}] [expr {$xs + 1.0}] [expr {[lindex $at(1) 1] + 1.0}]
+        set yb [expr {[lindex $at(4) 1] + $s(4) / 2.0}]
         rect m4 [expr {$xs + 1.0}] [expr {$yb - 0.4}] [expr {$x2 + 1.0}] [expr {$yb + 0.4}]
-        set yb [expr {[lindex $at(1a) 1] + 0.74}]
-        rect m4 [expr {$xs + 1.0}] [expr {$yb - 0.35}] [expr {$x2 + 1.0}] [expr {$yb + 0.35}]
         rect m4 [expr {$x2 + 1.0}] [expr {[lindex $at(6) 1] + 0.4}] [expr {$x2 + 2.0}] [expr {$ytop - 1.0}]
         rect m4 [expr {$x3 + 1.0}] [expr {[lindex $at(8) 1] + 0.4}] [expr {$x3 + 2.0}] [expr {$ytop - 1.0}]
 

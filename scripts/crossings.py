@@ -35,8 +35,9 @@ EXTRA = [
 # BANK HEADROOM
 # Magic's tech file orders the MIM plane outside the metal stack, so its extraction counts met4 over met3
 # (84.03 aF/um2) inside every MIM on top of the kit's device model, which already holds the plate area.
-BANK_RADIX = 1.9
-BANK_BITS = 12
+# each bit's effective weight on the extracted core at tt, fF (bank bench, signoff run of signoff/redac_core.toml)
+BANK_WEIGHTS_FF = (1.094, 2.080, 4.378, 8.304, 15.955, 30.982, 60.770, 118.796, 234.159, 445.929, 852.131, 1623.42)
+BANK_BITS = len(BANK_WEIGHTS_FF)
 OVERLAP_FIXED_FF = 4 * 19.8 ** 2 * 84.03e-3    # the fixed capacitor's four 19.8 um plates
 OVERLAP_SHARE = 84.03e-3 / 2.0                 # on each bank weight, against the model's 2 fF/um2
 # bank span (all on less all off) of the extracted core at tt, doc/layout.md; the MIM corners move it 11.5%
@@ -46,10 +47,10 @@ HEADROOM = 0.05
 
 
 def bank_share(code):
-    """Share of the bank's capacitance that a trim code switches on, with radix-1.9 weights."""
+    """Share of the bank's capacitance that a trim code switches on, with the extracted weights at tt."""
     if not 0 <= code < 1 << BANK_BITS:
         raise ValueError(f"trim code {code} is outside the bank")
-    weights = [BANK_RADIX ** bit for bit in range(BANK_BITS)]
+    weights = BANK_WEIGHTS_FF
     return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) / sum(weights)
 
 
@@ -147,7 +148,7 @@ def document(results, trims=None):
                   "Magic counts met4 over met3 inside every MIM as well as the kit's device model, about",
                   f"{OVERLAP_FIXED_FF:.0f} fF on the fixed capacitor and {OVERLAP_SHARE:.1%} of each bank weight. That",
                   "capacitance is a tool artifact, so the bank must also hold the code that the search would need",
-                  "without it. That column is an estimate from the code, the bank's radix-1.9 weights and the extracted",
+                  "without it. That column is an estimate from the code, the bank's extracted weights at tt and the extracted",
                   f"span at tt ({BANK_SPAN_FF:.0f} fF) moved by the MIM corner. Each way at least {HEADROOM:.0%} of the bank should stay free.", ""]
         lines += headroom(trims)
     return "\n".join(lines) + "\n"

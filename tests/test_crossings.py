@@ -46,8 +46,9 @@ def test_document_lists_a_run_without_figures():
 def test_bank_share_known_answers():
     assert crossings.bank_share(0) == 0
     assert crossings.bank_share(4095) == pytest.approx(1)
-    # the largest weight alone is 1.9**11 of (1.9**12 - 1) / 0.9
-    assert crossings.bank_share(2048) == pytest.approx(0.9 * 1.9 ** 11 / (1.9 ** 12 - 1))
+    # the largest weight alone is 1623.42 fF of the 3398.0 fF span
+    assert crossings.bank_share(2048) == pytest.approx(1623.42 / 3398.0, rel=1e-4)
+    assert crossings.bank_share(1) == pytest.approx(1.094 / 3398.0, rel=1e-3)
     assert crossings.bank_share(1) < crossings.bank_share(2) < crossings.bank_share(2048)
     with pytest.raises(ValueError):
         crossings.bank_share(4096)
