@@ -342,3 +342,8 @@ Review of the held-output design
      - A
      - Fixed 5 pF loads; shorter mirror, sink and zeros
      - pm_second_follower_rc_low_cold
+   * - R45
+     - Bits 1 to 6 of the trim bank each outweighed all lower bits on the extraction, by up to 0.12% of RC
+     - B
+     - Low bits resized on the extraction, a little under binary
+     - bank_redundancy and bank_finest_step

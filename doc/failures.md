@@ -72,4 +72,5 @@ Every figure here is from the schematic. The first four entries come from block 
 - **Second follower's tail after the margin fix.** With 180 and 200 fF Miller capacitors and the 0.8 and 0.6 Mohm zeros, a full-range step still moved vout 1.2 LSB over its hold at ss devices and 85 C (1.7 LSB at 1.98 V), and codes 118 and 884 after an end code came 3.5 LSB off at ss_cold's trim (held and range benches, clean-clone CI run of the design before this one). The larger capacitors had moved the zeros down to the pole-zero doublet that an earlier version also met. The zeros and capacitors trade against the margin at the crossing with ss devices, res and cap low, -40 C and 1.62 V, where the degenerated first stage's crossover rises with 1/RC: (1) 128 and 145 fF, 0.8 and 0.6 Mohm, 3.5/8 stack: held 0.072 LSB, crossing 55.1 deg; (2) 145 and 162 fF, 0.66 and 0.50 Mohm: 0.097 LSB, 59.0 deg; (3) 162 and 180 fF, 0.59 and 0.45 Mohm: 0.212 LSB, 62.3 deg, and 0.34 LSB with a 4/8 stack, whose higher idle current slowed the tail further; (4) 162 and 180 fF, 0.52 and 0.39 Mohm, 3.5/8 stack: 0.092 LSB (0.166 at 1.98 V), 60.4 deg, which the design keeps (held bench at ss_cold and stability bench at the crossing, through signoff sim).
 - **Logic power on the kit's bare cells.** The power bench took the logic's kit cells from the kit's SPICE, which gives each transistor its width and length only, with no junction areas and no wiring, so the logic's supply current read about 2.5 times low (27.6 uW in all at tt). With each kit cell extracted from the kit's own layout and 1.36 fF of wire per load, the same design drew 31.2 uW (VDDA 25.04, VDDD 5.59 and clk_cal's share 0.54 uW; power bench through signoff sim at tt, extracted core and kit cells, other blocks from schematics). The gated design draws 27.3 uW (VDDD 1.78 uW) on the same bench. Most of it was the clock of the 73 flip-flops on the free-running clk_bit. The frame, trim and calibration-state registers now sit behind clock gates, which leaves 14 flip-flops on clk_bit.
 - **Flops losing clock edges in the power bench.** With the extracted cells, gear integration at reltol 1e-3 let the period counter miss clk_bit edges (a frame ran 17 periods), and gear at trtol 1 ran about twice as long. The power bench now integrates with the trapezoidal rule, which kept every edge on the same deck (period counter read on the deck's own run at tt, extracted core and kit cells).
-- **Second follower on a fixed 5 pF.** The benches loaded vout with a 50 x 50 um MIM, which follows the IP's cap corner (4.46 pF with cap low), so at ss devices, res and cap low, -40 C and 1.62 V the second follower was judged on 11% less than its rated load. On a fixed 5 pF it had 57.8 deg there (signoff run of signoff/redac_crossing.toml): its degenerated first stage's crossover rises with 1/RC while the output pole stays with the load. Each single change that bought the margin slowed vout's settling over the hold at ss devices, 85 C and 1.98 V, 0.24 LSB before (step of the second follower alone on dev decks, and the held bench through signoff sim): 23% more Miller capacitance on either gate (+4 deg) took it to 0.76 to 1.1 LSB, 33% more degeneration (+4 deg) to 0.89, 0.65 and 0.50 Mohm zeros (+2 deg) to 0.50, wider output fingers (+3 deg) to 0.31 to 0.35, and 20% more idle current (+2 deg) to 0.42. A 4 um mirror (was 10 um), a 0.5/0.7 sink finger (was 0.5/1) and 0.46 and 0.35 Mohm zeros (were 0.52 and 0.39) give 62.8 deg at that crossing and 0.200 LSB over that hold (signoff run, schematic followers).
+- **Second follower on a fixed 5 pF.** The benches loaded vout with a 50 x 50 um MIM, which follows the IP's cap corner (4.46 pF with cap low), so at ss devices, res and cap low, -40 C and 1.62 V the second follower was judged on 11% less than its rated load. On a fixed 5 pF it had 57.8 deg there (signoff run of signoff/redac_crossing.toml): its degenerated first stage's crossover rises with 1/RC while the output pole stays with the load. Each single change that bought the margin slowed vout's settling over the hold at ss devices, 85 C and 1.98 V, 0.24 LSB before (step of the second follower alone on dev decks, and the held bench through signoff sim): 23% more Miller capacitance on either gate (+4 deg) took it to 0.76 to 1.1 LSB, 33% more degeneration (+4 deg) to 0.89, 0.60 and 0.46 Mohm zeros (+2 deg) to 0.50, wider output fingers (+3 deg) to 0.31 to 0.35, and 20% more idle current (+2 deg) to 0.42. A 4 um mirror (was 10 um), a 0.5/0.7 sink finger (was 0.5/1) and 0.46 and 0.35 Mohm zeros (were 0.52 and 0.39) give 62.8 deg at that crossing and 0.200 LSB over that hold (signoff run, schematic followers).
+- **Trim bank super-binary on the extraction.** The bank's MIMs were sized at radix 1.9 by drawn area, but an off bit leaves its bottom plate's line (3.7 to 6.7 fF, mostly m3 over the m2 shield) in series with its MIM, which takes a larger share of a small weight; bits 1 to 6 each outweighed all the bits below them together, by up to 0.081%, 0.069% and 0.120% of RC at tt, ss_cold and ff_hot (bank bench, extracted core), so a wrong late decision could not be made up. The small MIMs also spread more across the cap corners than the large ones, and the finest step bounds bit 0, so the low bits now run a little under binary on the extraction: bit 0 a pair of 1.75 um units, bit 1 a single 1.265 um unit, bits 2 to 6 1.655 to 5.505 um. The largest excess is 0.022% of RC at each corner and the finest step 0.016 to 0.026% (signoff run of signoff/redac_core.toml).
