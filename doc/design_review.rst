@@ -347,3 +347,8 @@ Review of the held-output design
      - B
      - Low bits resized on the extraction, a little under binary
      - bank_redundancy and bank_finest_step
+   * - R46
+     - The datasheet had valid mark a settled output and named no skewed corner, though with fs devices the calibration fails
+     - B
+     - The pin table gives when vout holds; the operating conditions say fs fails
+     - held_output_steady

@@ -61,6 +61,7 @@ Known weaknesses, on the pending list unless said otherwise:
 - The power bench simulates the synthesised logic with wire estimates, not the routed logic. The stock flow's clock tree for the gated logic (flow run of 2026-12-24) puts ten clkbuf_16 on the free-running clk_bit, about 3.7 uW at tt by the kit's Liberty in OpenSTA (an estimate), which is not in the power row.
 - The bank's span cannot leave 5% free at both RC extremes once Magic's double-counted MIM overlap (about 132 fF on the fixed capacitor, a tool artifact) is taken out: the search picks 3893 and 151 at the two extremes on the extraction, and about 102.6% of the bank would be needed without the overlap (an estimate). The bank needs about 10% more span.
 - The second follower's margin and its settling trade against each other: it has 62.8 deg on a fixed 5 pF at the crossing with ss devices, res and cap low, -40 C and 1.62 V (a row of its own, signoff/redac_crossing.toml), while its held output moves 0.200 of the 0.25 LSB allowed over the hold at ss_cold, 85 C and 1.98 V (signoff run of signoff/redac.toml on 2026-12-24, schematic followers). Larger Miller capacitors, zero resistors or idle current buy margin and slow that settling (doc/failures.md; not on the pending list, both rows are met).
+- Skewed process corners are not signed off: with fs devices (slow NMOS, fast PMOS) at 1.8 V and below the comparator trips above mid-code and a calibration fails (cal_fail), as the datasheet says (not on the pending list; the specification's corners are tt, ss_cold and ff_hot).
 - The comparator bench's integrated input noise (1.1 to 2.4 mV rms) and the model's own .noise deck (64 to 168 uV rms) disagree, so the model's wrong-sign rate is not yet trusted. The model's held noise is still taken over the followers' whole bands.
 - A calibration leaves vout unrefreshed for its whole search, and a reset clears the bank at once; the recalibration with live refreshes is not built yet.
 - res_high_po drifts about 500 ppm/C, so the mid-code step moves about 0.35 LSB per degree after a calibration.

@@ -21,7 +21,7 @@ A three-state driver streams the 10-bit code LSB-first into an RC network of res
 | trim_load, trim_in[11:0] | in | Loads a stored trim code in place of a search; ignored while a calibration runs |
 | cal_busy, cal_done, cal_fail | out | Calibration state; cal_fail on a stuck comparator, a dead sink or a missing clk_cal, with trim_out unchanged |
 | trim_out[11:0] | out | Trim code in use |
-| valid | out | Pulses when a new held level is on the output |
+| valid | out | Pulses when a new level has been sampled; vout holds it, within the held_output_steady limit of 0.25 LSB, from one clk_bit period after valid rises |
 | vout | out | Held output, rated load 5 pF |
 
 ## Operating conditions
@@ -33,6 +33,8 @@ A three-state driver streams the 10-bit code LSB-first into an RC network of res
 | Process corners signed off | tt (1.8 V, 27 C); ss with res and cap high (1.62 V, -40 C); ff with res and cap low (1.98 V, 85 C) |
 | Output load | 5 pF |
 | Core area (drawn core: driver, RC network, trim bank, sampling switch) | 24,285 um2, 184 x 132 um (signoff run of signoff/redac_core.toml) |
+
+Skewed process corners are not signed off. With fs devices (slow NMOS, fast PMOS) at 1.8 V and below, the comparator trips above mid-code and a calibration fails (cal_fail): at 27 C and 1.8 V and at -40 C and 1.62 V every discharge of the first calibration step starts with the comparator already tripped, and the search ends with the bank at 0.
 
 ## Rows at every corner
 
