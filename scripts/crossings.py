@@ -41,7 +41,7 @@ BANK_BITS = len(BANK_WEIGHTS_FF)
 OVERLAP_FIXED_FF = 4 * 19.8 ** 2 * 84.03e-3    # the fixed capacitor's four 19.8 um plates
 OVERLAP_SHARE = 84.03e-3 / 2.0                 # on each bank weight, against the model's 2 fF/um2
 # bank span (all on less all off) of the extracted core at tt, doc/layout.md; the MIM corners move it 11.5%
-BANK_SPAN_FF = 3390.0
+BANK_SPAN_FF = 3392.0
 CAP_FACTOR = {"low": 0.885, "nom": 1.0, "high": 1.115}
 HEADROOM = 0.05
 

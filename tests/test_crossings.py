@@ -58,7 +58,7 @@ def test_share_without_overlap_needs_more_bank():
     # about 132 fF more on a 3000 fF span plus 4.2% on every weight: near 8.8% more at mid-bank
     low = crossings.bank_share(1500)
     assert crossings.share_without_overlap(1500, "low") == pytest.approx(
-        (low * 3390 * 0.885 + crossings.OVERLAP_FIXED_FF) * 1.04202 / (3390 * 0.885), rel=1e-4)
+        (low * 3392 * 0.885 + crossings.OVERLAP_FIXED_FF) * 1.04202 / (3392 * 0.885), rel=1e-4)
     assert crossings.share_without_overlap(1500, "low") > crossings.share_without_overlap(1500, "high") > low
 
 
