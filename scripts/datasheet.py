@@ -26,6 +26,7 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed logic",
     "core": "extracted core",
+    "bank": "extracted core",
     "startup": "schematic",
     "stability": "extracted core, followers from schematics",
 }
