@@ -61,38 +61,38 @@ devices, res and cap low, -40 C and 1.62 V.
 | startup | ss_rc_low_hot | Bias reference within 1% of its final current after the supply ramp ends (transistors) | at most 20 | 2.269 | us | met on the schematic |
 | startup | ff_rc_high_cold | Bias reference within 1% of its final current after the supply ramp ends (transistors) | at most 20 | 2.535 | us | met on the schematic |
 | startup | ff_rc_high_hot | Bias reference within 1% of its final current after the supply ramp ends (transistors) | at most 20 | 2.688 | us | met on the schematic |
-| droop | ss_cold_high_supply | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.09464 | LSB | met on the schematic |
-| droop | ff_hot_low_supply | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.11 | LSB | met on the schematic |
+| droop | ss_cold_high_supply | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.09413 | LSB | met on the schematic |
+| droop | ff_hot_low_supply | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.1106 | LSB | met on the schematic |
 | droop | ss_rc_low_cold | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.115 | LSB | met on the schematic |
 | droop | ss_rc_low_hot | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.115 | LSB | met on the schematic |
-| droop | ff_rc_high_cold | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.08999 | LSB | met on the schematic |
-| droop | ff_rc_high_hot | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.08999 | LSB | met on the schematic |
+| droop | ff_rc_high_cold | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.08947 | LSB | met on the schematic |
+| droop | ff_rc_high_hot | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.08947 | LSB | met on the schematic |
 | chain | ss_cold_high_supply | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.06111 | LSB | met on the schematic |
-| chain | ss_cold_high_supply | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.02989 | LSB | met on the schematic |
-| chain | ss_cold_high_supply | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06827 | LSB | met on the schematic |
+| chain | ss_cold_high_supply | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.02994 | LSB | met on the schematic |
+| chain | ss_cold_high_supply | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06723 | LSB | met on the schematic |
 | chain | ss_cold_high_supply | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06764 | LSB | met on the schematic |
 | chain | ff_hot_low_supply | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.1005 | LSB | met on the schematic |
-| chain | ff_hot_low_supply | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.001201 | LSB | met on the schematic |
-| chain | ff_hot_low_supply | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
-| chain | ff_hot_low_supply | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
-| chain | ss_rc_low_cold | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.08984 | LSB | met on the schematic |
-| chain | ss_rc_low_cold | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.0005057 | LSB | met on the schematic |
+| chain | ff_hot_low_supply | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.001264 | LSB | met on the schematic |
+| chain | ff_hot_low_supply | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06574 | LSB | met on the schematic |
+| chain | ff_hot_low_supply | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06574 | LSB | met on the schematic |
+| chain | ss_rc_low_cold | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.08977 | LSB | met on the schematic |
+| chain | ss_rc_low_cold | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.0006321 | LSB | met on the schematic |
 | chain | ss_rc_low_cold | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06574 | LSB | met on the schematic |
 | chain | ss_rc_low_cold | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06574 | LSB | met on the schematic |
-| chain | ss_rc_low_hot | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.06217 | LSB | met on the schematic |
+| chain | ss_rc_low_hot | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.06223 | LSB | met on the schematic |
 | chain | ss_rc_low_hot | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.001011 | LSB | met on the schematic |
 | chain | ss_rc_low_hot | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
 | chain | ss_rc_low_hot | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
-| chain | ff_rc_high_cold | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.07639 | LSB | met on the schematic |
-| chain | ff_rc_high_cold | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.03434 | LSB | met on the schematic |
-| chain | ff_rc_high_cold | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06516 | LSB | met on the schematic |
-| chain | ff_rc_high_cold | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.06637 | LSB | met on the schematic |
+| chain | ff_rc_high_cold | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.07666 | LSB | met on the schematic |
+| chain | ff_rc_high_cold | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.03439 | LSB | met on the schematic |
+| chain | ff_rc_high_cold | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.06568 | LSB | met on the schematic |
+| chain | ff_rc_high_cold | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.067 | LSB | met on the schematic |
 | chain | ff_rc_high_hot | Output chain, 16 held levels from 0.2 V to VDD - 0.3 V, from a straight-line fit, no offset trim (transistors) | at most 1 | 0.1238 | LSB | met on the schematic |
-| chain | ff_rc_high_hot | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.05715 | LSB | met on the schematic |
-| chain | ff_rc_high_hot | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.08689 | LSB | met on the schematic |
-| chain | ff_rc_high_hot | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.0866 | LSB | met on the schematic |
+| chain | ff_rc_high_hot | Hold capacitor when the switch opens after full-scale steps down and up, against the RC node (transistors) | at most 0.25 | 0.0572 | LSB | met on the schematic |
+| chain | ff_rc_high_hot | Held level at each end of the range after a full-scale step against after a one-pitch step (transistors) | at most 0.25 | 0.08792 | LSB | met on the schematic |
+| chain | ff_rc_high_hot | Held level after a full-scale step against after a one-pitch step, at a 1.62 V supply (transistors) | at most 0.25 | 0.08723 | LSB | met on the schematic |
 | calsign | ss_cold_high_supply | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 9 | counts | met on the schematic |
-| calsign | ss_cold_high_supply | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 99.52 | mV | met on the schematic |
+| calsign | ss_cold_high_supply | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 99.51 | mV | met on the schematic |
 | calsign | ss_cold_high_supply | Shortest calibration discharge near the target (transistors) | at least 10 | 68.06 | us | met on the schematic |
 | calsign | ss_cold_high_supply | Longest calibration discharge near the target (transistors) | at most 80 | 70.83 | us | met on the schematic |
 | calsign | ff_hot_low_supply | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 4 | counts | met on the schematic |
@@ -100,33 +100,33 @@ devices, res and cap low, -40 C and 1.62 V.
 | calsign | ff_hot_low_supply | Shortest calibration discharge near the target (transistors) | at least 10 | 18.94 | us | met on the schematic |
 | calsign | ff_hot_low_supply | Longest calibration discharge near the target (transistors) | at most 80 | 20.46 | us | met on the schematic |
 | calsign | ss_rc_low_cold | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 8 | counts | met on the schematic |
-| calsign | ss_rc_low_cold | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 57.29 | mV | met on the schematic |
-| calsign | ss_rc_low_cold | Shortest calibration discharge near the target (transistors) | at least 10 | 43.47 | us | met on the schematic |
-| calsign | ss_rc_low_cold | Longest calibration discharge near the target (transistors) | at most 80 | 46.06 | us | met on the schematic |
+| calsign | ss_rc_low_cold | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 57.3 | mV | met on the schematic |
+| calsign | ss_rc_low_cold | Shortest calibration discharge near the target (transistors) | at least 10 | 43.49 | us | met on the schematic |
+| calsign | ss_rc_low_cold | Longest calibration discharge near the target (transistors) | at most 80 | 46.08 | us | met on the schematic |
 | calsign | ss_rc_low_hot | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 4 | counts | met on the schematic |
 | calsign | ss_rc_low_hot | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 48.64 | mV | met on the schematic |
-| calsign | ss_rc_low_hot | Shortest calibration discharge near the target (transistors) | at least 10 | 24.36 | us | met on the schematic |
+| calsign | ss_rc_low_hot | Shortest calibration discharge near the target (transistors) | at least 10 | 24.37 | us | met on the schematic |
 | calsign | ss_rc_low_hot | Longest calibration discharge near the target (transistors) | at most 80 | 26.19 | us | met on the schematic |
-| calsign | ff_rc_high_cold | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 7 | counts | met on the schematic |
-| calsign | ff_rc_high_cold | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 97.95 | mV | met on the schematic |
-| calsign | ff_rc_high_cold | Shortest calibration discharge near the target (transistors) | at least 10 | 53.59 | us | met on the schematic |
-| calsign | ff_rc_high_cold | Longest calibration discharge near the target (transistors) | at most 80 | 55.76 | us | met on the schematic |
-| calsign | ff_rc_high_hot | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 5 | counts | met on the schematic |
-| calsign | ff_rc_high_hot | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 78.47 | mV | met on the schematic |
-| calsign | ff_rc_high_hot | Shortest calibration discharge near the target (transistors) | at least 10 | 30.3 | us | met on the schematic |
-| calsign | ff_rc_high_hot | Longest calibration discharge near the target (transistors) | at most 80 | 31.98 | us | met on the schematic |
-| function | ss_rc_low_cold | Mid-code step V(512) - V(511) after trim, at the code the search selects (extracted transistors) | at least 0.25, at most 1.75 | 0.9588 | LSB | met on the schematic |
-| function | ss_rc_low_cold | Whole circuit, held output of eight codes against their endpoint line (transistors, typical corner) | at most 2.5 | 0.219 | LSB | met on the schematic |
-| function | ss_rc_low_cold | Whole circuit, held output of eight codes against their endpoint line (transistors, every corner) | at most 2.5 | 0.219 | LSB | met on the schematic |
-| function | ss_rc_low_cold | Whole circuit's held mid-code step against the node's own step at the trim that the search chose (transistors) | at most 0.25 | 0.01586 | LSB | met on the schematic |
-| function | ss_rc_low_cold | Whole circuit's held mid-code step with the next code 0 against with the next code 1023, each level read late in its hold (transistors) | at most 0.25 | 0.0008202 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Mid-code step V(512) - V(511) after trim, at the code the search selects (extracted transistors) | at least 0.25, at most 1.75 | 1.479 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Whole circuit, held output of eight codes against their endpoint line (transistors, typical corner) | at most 2.5 | 0.2575 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Whole circuit, held output of eight codes against their endpoint line (transistors, every corner) | at most 2.5 | 0.2575 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Whole circuit's held mid-code step against the node's own step at the trim that the search chose (transistors) | at most 0.25 | 0.03267 | LSB | met on the schematic |
-| function | ff_rc_high_hot | Whole circuit's held mid-code step with the next code 0 against with the next code 1023, each level read late in its hold (transistors) | at most 0.25 | 0.0009475 | LSB | met on the schematic |
+| calsign | ff_rc_high_cold | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 6 | counts | met on the schematic |
+| calsign | ff_rc_high_cold | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 97.97 | mV | met on the schematic |
+| calsign | ff_rc_high_cold | Shortest calibration discharge near the target (transistors) | at least 10 | 53.63 | us | met on the schematic |
+| calsign | ff_rc_high_cold | Longest calibration discharge near the target (transistors) | at most 80 | 55.8 | us | met on the schematic |
+| calsign | ff_rc_high_hot | Calibration counter sign correct for mid-code errors of +0.4 and -0.4 LSB (transistors) | at least 1 | 3 | counts | met on the schematic |
+| calsign | ff_rc_high_hot | Comparator trip point below V(512) on the node, measured in place during a calibration step (transistors) | at least 25, at most 125 | 78.49 | mV | met on the schematic |
+| calsign | ff_rc_high_hot | Shortest calibration discharge near the target (transistors) | at least 10 | 30.32 | us | met on the schematic |
+| calsign | ff_rc_high_hot | Longest calibration discharge near the target (transistors) | at most 80 | 32 | us | met on the schematic |
+| function | ss_rc_low_cold | Mid-code step V(512) - V(511) after trim, at the code the search selects (extracted transistors) | at least 0.25, at most 1.75 | 1.01 | LSB | met on the schematic |
+| function | ss_rc_low_cold | Whole circuit, held output of eight codes against their endpoint line (transistors, typical corner) | at most 2.5 | 0.197 | LSB | met on the schematic |
+| function | ss_rc_low_cold | Whole circuit, held output of eight codes against their endpoint line (transistors, every corner) | at most 2.5 | 0.197 | LSB | met on the schematic |
+| function | ss_rc_low_cold | Whole circuit's held mid-code step against the node's own step at the trim that the search chose (transistors) | at most 0.25 | 0.02641 | LSB | met on the schematic |
+| function | ss_rc_low_cold | Whole circuit's held mid-code step with the next code 0 against with the next code 1023, each level read late in its hold (transistors) | at most 0.25 | 0.0002752 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Mid-code step V(512) - V(511) after trim, at the code the search selects (extracted transistors) | at least 0.25, at most 1.75 | 1.08 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Whole circuit, held output of eight codes against their endpoint line (transistors, typical corner) | at most 2.5 | 0.1885 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Whole circuit, held output of eight codes against their endpoint line (transistors, every corner) | at most 2.5 | 0.1885 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Whole circuit's held mid-code step against the node's own step at the trim that the search chose (transistors) | at most 0.25 | 0.02541 | LSB | met on the schematic |
+| function | ff_rc_high_hot | Whole circuit's held mid-code step with the next code 0 against with the next code 1023, each level read late in its hold (transistors) | at most 0.25 | 0.001074 | LSB | met on the schematic |
 | droop | ss_cold, VDDD 50 mV under VDDA | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.09165 | LSB | met on the schematic |
-| droop | ff_hot, VDDD 50 mV under VDDA | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.1127 | LSB | met on the schematic |
+| droop | ff_hot, VDDD 50 mV under VDDA | Hold droop over 10 us at 85 C (extracted transistors) | at most 0.5 | 0.1122 | LSB | met on the schematic |
 
 ## Bank headroom
 
@@ -134,10 +134,10 @@ The function bench's search at the two RC extremes picks the codes below on the 
 Magic counts met4 over met3 inside every MIM as well as the kit's device model, about
 132 fF on the fixed capacitor and 4.2% of each bank weight. That
 capacitance is a tool artifact, so the bank must also hold the code that the search would need
-without it. That column is an estimate from the code, the bank's radix-1.9 weights and the extracted
-span at tt (3390 fF) moved by the MIM corner. Each way at least 5% of the bank should stay free.
+without it. That column is an estimate from the code, the bank's extracted weights at tt and the extracted
+span at tt (3392 fF) moved by the MIM corner. Each way at least 5% of the bank should stay free.
 
 | Crossing | Trim code | Bank on, as extracted | Bank on, without the MIM overlap (estimate) | Least free |
 |---|---|---|---|---|
-| ss_rc_low_cold | 3893 | 94.1% | 102.6% | -2.6%, under 5% |
-| ff_rc_high_hot | 151 | 4.4% | 8.3% | 4.4%, under 5% |
+| ss_rc_low_cold | 3888 | 94.2% | 102.8% | -2.8%, under 5% |
+| ff_rc_high_hot | 148 | 4.1% | 7.9% | 4.1%, under 5% |
