@@ -12,60 +12,34 @@ Vhi hi 0 {vdd}
 * thirteen copies of the core: the bank all off, and each bit on alone (its gate at VDD, the others
 * at 0). Each node is held at 0.9 V with a 1 V AC drive, and its admittance at 1 MHz gives its
 * capacitance, all in one run. Driver released (bit low, rel high), sampling switch open, and each
-* core's follower outputs held at the node's level.
+* core's follower outputs (buf, vout) held at the node's level.
 Vbuf bufs 0 0.9
-Xoff VDDA 0 lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo n_off buf_off hold_off vout_off redac_core
+Xoff VDDA 0 lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo n_off bufs hold_off bufs redac_core
 Voff n_off 0 dc 0.9 ac 1
-Xbit0 VDDA 0 lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo n0 buf0 hold0 vout0 redac_core
+Xbit0 VDDA 0 lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo n0 bufs hold0 bufs redac_core
 Vn0 n0 0 dc 0.9 ac 1
-Xbit1 VDDA 0 lo hi lo lo hi lo lo lo lo lo lo lo lo lo lo n1 buf1 hold1 vout1 redac_core
+Xbit1 VDDA 0 lo hi lo lo hi lo lo lo lo lo lo lo lo lo lo n1 bufs hold1 bufs redac_core
 Vn1 n1 0 dc 0.9 ac 1
-Xbit2 VDDA 0 lo hi lo lo lo hi lo lo lo lo lo lo lo lo lo n2 buf2 hold2 vout2 redac_core
+Xbit2 VDDA 0 lo hi lo lo lo hi lo lo lo lo lo lo lo lo lo n2 bufs hold2 bufs redac_core
 Vn2 n2 0 dc 0.9 ac 1
-Xbit3 VDDA 0 lo hi lo lo lo lo hi lo lo lo lo lo lo lo lo n3 buf3 hold3 vout3 redac_core
+Xbit3 VDDA 0 lo hi lo lo lo lo hi lo lo lo lo lo lo lo lo n3 bufs hold3 bufs redac_core
 Vn3 n3 0 dc 0.9 ac 1
-Xbit4 VDDA 0 lo hi lo lo lo lo lo hi lo lo lo lo lo lo lo n4 buf4 hold4 vout4 redac_core
+Xbit4 VDDA 0 lo hi lo lo lo lo lo hi lo lo lo lo lo lo lo n4 bufs hold4 bufs redac_core
 Vn4 n4 0 dc 0.9 ac 1
-Xbit5 VDDA 0 lo hi lo lo lo lo lo lo hi lo lo lo lo lo lo n5 buf5 hold5 vout5 redac_core
+Xbit5 VDDA 0 lo hi lo lo lo lo lo lo hi lo lo lo lo lo lo n5 bufs hold5 bufs redac_core
 Vn5 n5 0 dc 0.9 ac 1
-Xbit6 VDDA 0 lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo n6 buf6 hold6 vout6 redac_core
+Xbit6 VDDA 0 lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo n6 bufs hold6 bufs redac_core
 Vn6 n6 0 dc 0.9 ac 1
-Xbit7 VDDA 0 lo hi lo lo lo lo lo lo lo lo hi lo lo lo lo n7 buf7 hold7 vout7 redac_core
+Xbit7 VDDA 0 lo hi lo lo lo lo lo lo lo lo hi lo lo lo lo n7 bufs hold7 bufs redac_core
 Vn7 n7 0 dc 0.9 ac 1
-Xbit8 VDDA 0 lo hi lo lo lo lo lo lo lo lo lo hi lo lo lo n8 buf8 hold8 vout8 redac_core
+Xbit8 VDDA 0 lo hi lo lo lo lo lo lo lo lo lo hi lo lo lo n8 bufs hold8 bufs redac_core
 Vn8 n8 0 dc 0.9 ac 1
-Xbit9 VDDA 0 lo hi lo lo lo lo lo lo lo lo lo lo hi lo lo n9 buf9 hold9 vout9 redac_core
+Xbit9 VDDA 0 lo hi lo lo lo lo lo lo lo lo lo lo hi lo lo n9 bufs hold9 bufs redac_core
 Vn9 n9 0 dc 0.9 ac 1
-Xbit10 VDDA 0 lo hi lo lo lo lo lo lo lo lo lo lo lo hi lo n10 buf10 hold10 vout10 redac_core
+Xbit10 VDDA 0 lo hi lo lo lo lo lo lo lo lo lo lo lo hi lo n10 bufs hold10 bufs redac_core
 Vn10 n10 0 dc 0.9 ac 1
-Xbit11 VDDA 0 lo hi lo lo lo lo lo lo lo lo lo lo lo lo hi n11 buf11 hold11 vout11 redac_core
+Xbit11 VDDA 0 lo hi lo lo lo lo lo lo lo lo lo lo lo lo hi n11 bufs hold11 bufs redac_core
 Vn11 n11 0 dc 0.9 ac 1
-Vb_off buf_off bufs 0
-Vo_off vout_off bufs 0
-Vb_0 buf0 bufs 0
-Vo_0 vout0 bufs 0
-Vb_1 buf1 bufs 0
-Vo_1 vout1 bufs 0
-Vb_2 buf2 bufs 0
-Vo_2 vout2 bufs 0
-Vb_3 buf3 bufs 0
-Vo_3 vout3 bufs 0
-Vb_4 buf4 bufs 0
-Vo_4 vout4 bufs 0
-Vb_5 buf5 bufs 0
-Vo_5 vout5 bufs 0
-Vb_6 buf6 bufs 0
-Vo_6 vout6 bufs 0
-Vb_7 buf7 bufs 0
-Vo_7 vout7 bufs 0
-Vb_8 buf8 bufs 0
-Vo_8 vout8 bufs 0
-Vb_9 buf9 bufs 0
-Vo_9 vout9 bufs 0
-Vb_10 buf10 bufs 0
-Vo_10 vout10 bufs 0
-Vb_11 buf11 bufs 0
-Vo_11 vout11 bufs 0
 
 .control
 set num_threads=1

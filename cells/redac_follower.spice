@@ -83,7 +83,8 @@ X2b dm inn ptail VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 * either one can be driven far past it.
 * Each output device is eight unit fingers, and each stack's diode is one more of the same finger,
 * so the idle current is eight times the stack's at equal density in the floating pair: lvt 0.75/2
-* and 1.5/2 PMOS, 0.5/0.7 and 0.69/2 NMOS; the second follower's short sink raises its output pole. L = 2 keeps o1p's drop under 0.45 V for the cascode at
+* and 1.5/2 PMOS, 0.5/0.7 and 0.69/2 NMOS; the second follower's shorter sink gains about a degree of
+* margin on 5 pF. L = 2 keeps o1p's drop under 0.45 V for the cascode at
 * ff_hot, and a short L keeps the gate's pole clear of the crossover.
 Xop1 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}
 Xop2 out o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w={opu_w} l=2 ad={0.29*opu_w} as={0.29*opu_w} pd={2*opu_w+0.58} ps={2*opu_w+0.58}

@@ -47,8 +47,7 @@ def calibration_deck(vdd, end=END):
              + ["cal_start", "trim_load"] + [f"trim_in{k}" for k in range(12)] + ["cal_busy", "cal_done", "cal_fail"]
              + [f"trim_out{k}" for k in range(12)] + ["valid", "vout"])
     lines.append("Xtop " + " ".join(ports) + " redac_top")
-    lines.append("* rated output load, the user's own 5 pF: it does not follow the cap corner")
-    lines.append("Cload vout 0 5p")
+    lines.append(function.RATED_LOAD)
     lines.append(f".tran 20n {end:.6e} 0 20n")
     wanted = "v(cal_busy) v(cal_done) v(cal_fail) " + " ".join(f"v(trim_out{k})" for k in range(TRIM_BITS))
     # The run goes in chunks and rewrites its table after each one, so a run that is stopped at its time

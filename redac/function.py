@@ -12,6 +12,8 @@ from . import fit, frames, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TRIM_BITS = 12
+# the rated output load: the user's own 5 pF, a fixed capacitance that does not follow the cap corner
+RATED_LOAD = "Cload vout 0 5p"
 SEARCH_CODES = (511, 512, 513)
 CHAIN_CODES = (128, 229, 330, 431, 532, 633, 734, 835)
 MID_CODES = (511, 512)
@@ -82,8 +84,7 @@ def search_deck(codes, trim, vdd, step=STEP):
         lines += digital(f"t{k}", f"t{k}", f"{vdd if trim >> k & 1 else 0}", cell="sky130_fd_sc_hd__buf_1")
     lines.append("Xanalog VDDA 0 bit rel samp sink_en comp_pwr " + " ".join(f"t{k}" for k in range(TRIM_BITS))
                  + " comp_q node hold vout redac_analog")
-    lines.append("* rated output load, the user's own 5 pF: it does not follow the cap corner")
-    lines.append("Cload vout 0 5p")
+    lines.append(RATED_LOAD)
     for frame in range(len(codes)):
         lines.append(f".meas tran node{frame} find v(node) at={frames.sample_time(frame):.6e}")
     lines.append(f".tran 10n {len(codes) * frames.frame_length():.6e} 0 {step}")
@@ -194,8 +195,7 @@ def top_deck(trim, vdd, codes):
              + ["cal_start", "trim_load"] + [f"trim_in{k}" for k in range(12)] + ["cal_busy", "cal_done", "cal_fail"]
              + [f"trim_out{k}" for k in range(12)] + ["valid", "vout"])
     lines.append("Xtop " + " ".join(ports) + " redac_top")
-    lines.append("* rated output load, the user's own 5 pF: it does not follow the cap corner")
-    lines.append("Cload vout 0 5p")
+    lines.append(RATED_LOAD)
     lines.append(f".tran 10n {end:.6e} 0 {FINE_STEP}")
     wanted = "v(valid) v(vout) v(xtop.bit) v(xtop.samp) " + " ".join(f"v(trim_out{k})" for k in range(12))
     lines.append(f".control\nset num_threads=1\nsave {wanted}\nrun\nwrdata top.txt {wanted}\n.endc")

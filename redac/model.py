@@ -411,8 +411,7 @@ def conversion_deck(codes, trims, vdd):
         lines += function.digital(f"t{k}", f"t{k}", frames.pwl(steps, vdd), cell="sky130_fd_sc_hd__buf_1")
     lines.append("Xanalog VDDA 0 bit rel samp sink_en comp_pwr " + " ".join(f"t{k}" for k in range(function.TRIM_BITS))
                  + " comp_q node hold vout redac_analog")
-    lines.append("* rated output load, the user's own 5 pF: it does not follow the cap corner")
-    lines.append("Cload vout 0 5p")
+    lines.append(function.RATED_LOAD)
     for frame in range(len(codes)):
         start = frame * length
         lines.append(f".meas tran node{frame} find v(node) at={frames.sample_time(frame):.6e}")
@@ -440,7 +439,7 @@ def node_deck(vdd, volts, trim):
         lines += function.digital(f"t{k}", f"t{k}", f"{vdd if trim >> k & 1 else 0}", cell="sky130_fd_sc_hd__buf_1")
     lines.append("Xanalog VDDA 0 bit rel samp sink_en comp_pwr " + " ".join(f"t{k}" for k in range(function.TRIM_BITS))
                  + " comp_q node hold vout redac_analog")
-    lines.append("Cload vout 0 5p")
+    lines.append(function.RATED_LOAD)
     control = ["set num_threads=1"]
     # The capacitance is taken with the driver holding its side of R low, because while a code converts the
     # driver's own junctions hang on the driven end and never load the node; leakage is taken released.
@@ -491,8 +490,7 @@ def chain_deck(vdd, levels, trim):
         lines += function.digital(f"t{k}", f"t{k}", f"{vdd if trim >> k & 1 else 0}", cell="sky130_fd_sc_hd__buf_1")
     lines.append("Xanalog VDDA 0 bit rel samp sink_en comp_pwr " + " ".join(f"t{k}" for k in range(function.TRIM_BITS))
                  + " comp_q node hold vout redac_analog")
-    lines.append("* rated output load, the user's own 5 pF: it does not follow the cap corner")
-    lines.append("Cload vout 0 5p")
+    lines.append(function.RATED_LOAD)
     for index in range(len(levels)):
         frame = index + 1
         lines.append(f".meas tran node{index} find v(node) at={frames.sample_time(frame):.6e}")
@@ -534,7 +532,7 @@ def noise_deck(vdd, node_level):
              "XChold buf 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36",
              f"Vhold hold 0 dc {node_level:.6f} ac 1",
              "Xsecond VDDA 0 ib_second hold vout vout redac_follower rated_load=1",
-             "Cload vout 0 5p",
+             function.RATED_LOAD,
              "* sink into a bench capacitor, held at its level for DC by a bench choke",
              f"Vsink sen 0 {vdd}", f"Vlevel level 0 dc {node_level:.6f} ac 1",
              "Lfeed level snode 1e6", f"Csense snode 0 {SENSE_FARADS}",

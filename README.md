@@ -55,7 +55,7 @@ Every figure in the table and the text below comes from one complete, green `.ci
 
 The same run gave at least 74.8 dB of loop gain for the first follower and 73.0 dB for the second at the three corners, each read at four levels across the range (loop_gain_first_follower, loop_gain_second_follower). The first follower draws 6.03, 4.05 and 8.18 uA and the second 5.97, 3.88 and 8.07 uA at tt, ss_cold and ff_hot (chain bench, average over its 16 levels).
 
-The drawn core alone (signoff/redac_core.toml, same run): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched; the core is 185.9 x 132.4 um. The trim bank's low bits are sized on the extraction a little under binary, so no bit outweighs all the bits below it by more than 0.022% of RC at any corner (bank bench). The sampling switch's outer gates open one delay cell after its inner gates, and half-size dummies on the middle node take back the outer gate's charge, so the held level no longer jumps at the top of the range. Both followers are class-AB with eight unit output fingers against one stack finger, self-cascoded mirrors, and each output gate's own Miller capacitor and zero resistor.
+The drawn core alone (signoff/redac_core.toml, same run): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched; the core is 185.9 x 132.4 um. The trim bank's low bits are sized on the extraction a little under binary, so no bit outweighs all the bits below it by more than 0.022% of RC at any corner (bank bench, extracted core). The sampling switch's outer gates open one delay cell after its inner gates, and half-size dummies on the middle node take back the outer gate's charge, so the held level no longer jumps at the top of the range. Both followers are class-AB with eight unit output fingers against one stack finger, self-cascoded mirrors, and each output gate's own Miller capacitor and zero resistor.
 
 Planted faults, each a patch applied to a copy and each caught: the bias start-up kick on the wrong node (start-up row), the followers' input pair drawn from the regular NMOS instead of the native one (model INL), the sampling switch's inner dummies drawn at the inner gate's full width (LVS of the core), and the search keeping a bit when q is positive (logic bench).
 

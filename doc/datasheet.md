@@ -2,11 +2,11 @@
 
 10-bit, 100 kS/s relaxation DAC hard IP on SKY130 for thresholds and trim voltages ratiometric to its supply.
 
-Status: the rows table below comes from one complete, green `.ci/run` in a clean clone on 2026-12-24 (1435 s, 134.9 CPU-minutes), in which signoff/redac.toml passed 46 of 46 spec items and all three configurations ended SIGNOFF PASS. signoff/redac_crossing.toml, in the same run, holds the second follower to at least 60 deg on a fixed 5 pF with ss devices, res and cap low, -40 C and 1.62 V: 62.76 deg (followers from schematics). The project's open items are in signoff/pending.
+Status: the rows table below comes from one complete, green `.ci/run` in a clean clone on 2026-12-24 (1435 s, 134.9 CPU-minutes), in which signoff/redac.toml passed 46 of 46 spec items and all three configurations ended SIGNOFF PASS. signoff/redac_crossing.toml, in the same run, holds the second follower to at least 60 deg on a fixed 5 pF with ss devices, res and cap low, -40 C and 1.62 V: 62.76 deg (extracted core, followers from schematics). The project's open items are in signoff/pending.
 
 ## What it is
 
-A three-state driver streams the 10-bit code LSB-first into an RC network of res_high_po and MIM whose time constant is T/ln 2 (T = 625 ns, clk_bit at 1.6 MHz), so the node ends each 16-period frame at n/1024 of VDDA. Before it releases the node, the driver pulls it low for T_del, which turns the charge on the resistor's distributed capacitance into a gain error instead of a code-dependent one. A twelve-bit sub-binary MIM bank trims the node's capacitance; on the extracted core no bit outweighs all the bits below it by more than 0.022% of RC, and its least bit is 0.016 to 0.026% of RC (bank bench, bank_redundancy and bank_finest_step). The calibration searches the bank from its largest bit, keeping a bit when the second difference V(511) - 2V(512) + V(513), measured by up/down counts of a sink discharge against a comparator, is negative; the last three bits are each decided by a majority of three steps, so a search takes 18 steps (at most 19.4 ms with a 16 MHz clk_cal, RTL bench). A follower, a T-switch whose outer gates open one delay cell after its inner ones, with dummies on the hold and middle nodes, a 1 pF hold capacitor and a second follower present the level, one frame late.
+A three-state driver streams the 10-bit code LSB-first into an RC network of res_high_po and MIM whose time constant is T/ln 2 (T = 625 ns, clk_bit at 1.6 MHz), so the node ends each 16-period frame at n/1024 of VDDA. Before it releases the node, the driver pulls it low for T_del, which turns the charge on the resistor's distributed capacitance into a gain error instead of a code-dependent one. A twelve-bit sub-binary MIM bank trims the node's capacitance; on the extracted core no bit outweighs all the bits below it by more than 0.022% of RC, and its least bit is 0.016 to 0.026% of RC (bank bench in the CI run above, extracted core; bank_redundancy and bank_finest_step). The calibration searches the bank from its largest bit, keeping a bit when the second difference V(511) - 2V(512) + V(513), measured by up/down counts of a sink discharge against a comparator, is negative; the last three bits are each decided by a majority of three steps, so a search takes 18 steps (at most 19.4 ms with a 16 MHz clk_cal, RTL bench). A follower, a T-switch whose outer gates open one delay cell after its inner ones, with dummies on the hold and middle nodes, a 1 pF hold capacitor and a second follower present the level, one frame late.
 
 ## Pins
 
@@ -34,7 +34,7 @@ A three-state driver streams the 10-bit code LSB-first into an RC network of res
 | Output load | 5 pF (the benches load vout with a fixed 5 pF) |
 | Core area (drawn core: driver, RC network, trim bank, sampling switch) | 24,483 um2, 186 x 132 um (signoff run of signoff/redac_core.toml) |
 
-Skewed process corners are not signed off. With fs devices (slow NMOS, fast PMOS) at 1.8 V and below, the comparator trips above mid-code and a calibration fails (cal_fail): at 27 C and 1.8 V and at -40 C and 1.62 V every discharge of the first calibration step starts with the comparator already tripped, and the search ends with the bank at 0.
+Skewed process corners are not signed off. With fs devices (slow NMOS, fast PMOS) at 1.8 V and below, the comparator trips above mid-code and a calibration fails (cal_fail): every discharge of the first calibration step starts with the comparator already tripped, and the search ends with the bank at 0. At fs, 27 C and 1.8 V the calsign bench's pilot discharge does not trip inside its window (signoff sim of 2026-12-24, extracted core, other blocks from schematics); the case at -40 C and 1.62 V comes from an earlier run of the same kind and was not repeated.
 
 ## Rows at every corner
 
