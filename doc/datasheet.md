@@ -34,7 +34,7 @@ A three-state driver streams the 10-bit code LSB-first into an RC network of res
 | Output load | 5 pF (the benches load vout with a fixed 5 pF) |
 | Core area (drawn core: driver, RC network, trim bank, sampling switch) | 24,483 um2, 186 x 132 um (signoff run of signoff/redac_core.toml) |
 
-Skewed process corners are not signed off. With fs devices (slow NMOS, fast PMOS) at 1.8 V and below, the comparator trips above mid-code and a calibration fails (cal_fail): every discharge of the first calibration step starts with the comparator already tripped, and the search ends with the bank at 0. At fs, 27 C and 1.8 V the calsign bench's pilot discharge does not trip inside its window (signoff sim of 2026-12-24, extracted core, other blocks from schematics); the case at -40 C and 1.62 V comes from an earlier run of the same kind and was not repeated.
+Skewed process corners are not signed off. With fs devices (slow NMOS, fast PMOS) at 1.8 V and below, the comparator trips above mid-code and a calibration fails (cal_fail): every discharge of the first calibration step starts with the comparator already tripped, and the search ends with the bank at 0. At fs, 27 C and 1.8 V the calsign bench's pilot discharge starts with the comparator's output already high and finds no trip in 256 us (signoff sim of 2026-12-24, extracted core, other blocks from schematics); the case at -40 C and 1.62 V comes from an earlier calibration run and was not repeated here.
 
 ## Rows at every corner
 
